@@ -1,0 +1,70 @@
+# chemcap-readout build and checks
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+IVERILOG_FLAGS = -g2012 -Wall
+
+BUILD = build
+RTL_BUILD = $(BUILD)/rtl
+
+SEQUENCER_RTL = rtl/chemcap_sequencer.sv
+COSIM_TOP = rtl/sequencer_cosim.sv
+LOGIC_BENCH = rtl/sequencer_tb.sv
+RESET_BENCH = rtl/sequencer_reset_tb.sv
+SOURCES = $(SEQUENCER_RTL) $(COSIM_TOP) $(LOGIC_BENCH) $(RESET_BENCH)
+
+COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
+LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
+RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
+
+TARGETS = rtl logic-bench clean
+
+.DEFAULT_GOAL := rtl
+.DELETE_ON_ERROR:
+.PHONY: $(TARGETS) icarus
+
+# Tool check
+icarus:
+	@command -v $(IVERILOG) >/dev/null 2>&1 || { echo "make: $(IVERILOG) not found, Icarus Verilog is needed" >&2; exit 1; }
+	@command -v $(VVP) >/dev/null 2>&1 || { echo "make: $(VVP) not found, Icarus Verilog is needed" >&2; exit 1; }
+
+$(RTL_BUILD):
+	@mkdir -p $@
+
+$(SOURCES):
+	@test -f $@ || { echo "make: source $@ is missing" >&2; exit 1; }
+
+# Sequencer for d_cosim
+rtl: $(COSIM_VVP)
+
+$(COSIM_VVP): $(COSIM_TOP) $(SEQUENCER_RTL) | icarus $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_cosim -o $@ $(COSIM_TOP) $(SEQUENCER_RTL)
+
+# Logic benches
+$(LOGIC_VVP): $(LOGIC_BENCH) $(SEQUENCER_RTL) | icarus $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_tb -o $@ $(LOGIC_BENCH) $(SEQUENCER_RTL)
+
+$(RESET_VVP): $(RESET_BENCH) $(SEQUENCER_RTL) | icarus $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_reset_tb -o $@ $(RESET_BENCH) $(SEQUENCER_RTL)
+
+# A bench that stops before its figure line has not run, so the target fails
+# rather than let a missing figure pass for zero.
+run_bench = $(VVP) -n $(1) > $(1:.vvp=.log) 2>&1; status=$$?; \
+	grep -v '^$(2) = ' $(1:.vvp=.log); \
+	if [ $$status -ne 0 ] || ! grep -Eq '^$(2) = [0-9]+$$' $(1:.vvp=.log); then \
+		echo "make: $(1) did not run to its end, see $(1:.vvp=.log)" >&2; exit 1; \
+	fi; \
+	grep -E '^$(2) = [0-9]+$$' $(1:.vvp=.log)
+
+logic-bench: $(LOGIC_VVP) $(RESET_VVP) | icarus
+	@$(call run_bench,$(LOGIC_VVP),failures)
+	@$(call run_bench,$(RESET_VVP),reset_unknowns)
+
+clean:
+	rm -rf $(BUILD)
+
+# Anything else is a mistake, not a file to make
+Makefile: ;
+
+.DEFAULT:
+	@echo "make: no target or file '$@' (targets: $(TARGETS))" >&2; exit 1

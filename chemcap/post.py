@@ -1,0 +1,203 @@
+"""Figures of the channel benches from the waveforms their decks write.
+
+Run as `python3 -m chemcap.post BENCH [FOLDER]` after the deck; FOLDER defaults to
+$SIGNOFF_DIR. Every figure is printed as `name = value`.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from chemcap import measure
+from chemcap.measure import MeasureError
+
+# cell capacitance steps of the staircase, fF, one per conversion (benches/steps.sp)
+STEPS_FF = [-25.0, -12.5, 0.0, 12.5, 25.0, -25.0]
+
+# the wake and offset decks read this conversion after the release of PD
+OFFSET_CONVERSION = 2
+
+
+def load(folder, name):
+    return measure.read_wrdata(os.path.join(folder, name))
+
+
+def logic_threshold(data):
+    return 0.5 * float(np.max(measure.column(data, "vddd")))
+
+
+def falling_edges(time, signal, threshold):
+    high = signal > threshold
+    return time[1:][high[:-1] & ~high[1:]]
+
+
+def sample_instants(data, readings):
+    """The sample edge (TRK falling) before each held reading."""
+    time = measure.column(data, "time")
+    edges = falling_edges(time, measure.column(data, "trk"), logic_threshold(data))
+    instants = []
+    for start, _ in readings:
+        before = edges[edges < start]
+        if len(before) == 0:
+            raise MeasureError(f"no sample edge before the reading at {start:.3e} s")
+        instants.append(before[-1])
+    return instants
+
+
+def readings_of(data):
+    time = measure.column(data, "time")
+    return measure.held_readings(time, measure.column(data, "vout"),
+                                 measure.column(data, "valid"), logic_threshold(data))
+
+
+def steps(folder):
+    data = load(folder, "steps.dat")
+    readings = readings_of(data)
+    if len(readings) < len(STEPS_FF):
+        raise MeasureError(f"{len(readings)} held readings, {len(STEPS_FF)} steps")
+    readings = readings[:len(STEPS_FF)]
+    figures = measure.staircase(STEPS_FF, [value for _, value in readings])
+    for number, (step, (_, value)) in enumerate(zip(STEPS_FF, readings), start=1):
+        print(f"step {number}: {step:+6.1f} fF reads {value * 1e3:+8.2f} mV")
+
+    time = measure.column(data, "time")
+    supply = float(np.median(measure.column(data, "vdda")))
+    power = measure.average_power(time, measure.column(data, "ivdda"), supply,
+                                  readings[0][0], readings[-1][0])
+    return {
+        "gain_mv_per_ff": figures["gain_mv_per_ff"],
+        "read_error_ff": figures["read_error_ff"],
+        "fit_error_ff": figures["fit_error_ff"],
+        "p_active_uw": power * 1e6,
+    }
+
+
+def wake(folder):
+    data = load(folder, "wake.dat")
+    time = measure.column(data, "time")
+    pd = measure.column(data, "pd")
+    threshold = logic_threshold(data)
+    rises = time[1:][(pd[:-1] <= threshold) & (pd[1:] > threshold)]
+    falls = falling_edges(time, pd, threshold)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise MeasureError("the wake deck must raise PD once and release it once")
+    down, release = rises[0], falls[0]
+
+    # leakage over the last 40% of power-down, once the nodes have discharged,
+    # ending 50 ns before the release so that no start-up current is averaged in
+    start = down + 0.6 * (release - down)
+    current = measure.average_power(time, measure.column(data, "ivdda"), 1.0, start,
+                                    release - 50e-9)
+
+    readings = [reading for reading in readings_of(data) if reading[0] > release]
+    instants = sample_instants(data, readings)
+    wake_time = measure.settle_time(instants, [value for _, value in readings], release)
+    return {"i_pd_na": current * 1e9, "wake_us": wake_time * 1e6}
+
+
+def offset(folder):
+    data = load(folder, "offset.dat")
+    readings = readings_of(data)
+    if len(readings) < OFFSET_CONVERSION:
+        raise MeasureError(f"{len(readings)} held readings, conversion {OFFSET_CONVERSION} is read")
+    value = readings[OFFSET_CONVERSION - 1][1]
+    return {"offset_ff": value / (measure.NOMINAL_GAIN_V_PER_F * 1e-15)}
+
+
+def psrr(folder, frequency=1e6):
+    data = load(folder, "psrr.dat")
+    time = measure.column(data, "time")
+    hold = measure.column(data, "hold") > logic_threshold(data)
+    sh = measure.column(data, "sh") > logic_threshold(data)
+    window = hold & sh
+    if np.count_nonzero(window) < 8:
+        raise MeasureError("the amplify phase is never held")
+    # skip the first microsecond of the held amplify phase, where it still settles
+    start = time[window][0] + 1e-6
+    window &= time >= start
+    ripple = measure.sine_line_fit(time[window], measure.column(data, "vdda")[window], frequency)
+    output = measure.sine_line_fit(time[window], measure.column(data, "vdiff")[window], frequency)
+    print(f"ripple {ripple['amplitude'] * 1e3:.3f} mV, output {output['amplitude'] * 1e6:.3f} uV")
+    return {"psrr_db": measure.rejection_db(ripple["amplitude"], output["amplitude"])}
+
+
+def stability(folder):
+    margins = {}
+    for name in ("phi1", "phi2", "cm_phi1", "cm_phi2"):
+        data = load(folder, f"loop_{name}.dat")
+        margin, crossing = measure.phase_margin(measure.column(data, "frequency"),
+                                                measure.column(data, "loop_re"),
+                                                measure.column(data, "loop_im"))
+        print(f"{name}: phase margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
+        margins[name] = margin
+    return {
+        "pm_dm_deg": measure.worst([margins["phi1"], margins["phi2"]]),
+        "pm_cm_deg": measure.worst([margins["cm_phi1"], margins["cm_phi2"]]),
+    }
+
+
+def noise(folder):
+    figures = measure.read_figures(os.path.join(folder, "noise.txt"))
+    needed = ("temp_c", "cx_phi1_f", "cel_f", "gain_v_per_f")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise MeasureError(f"noise.txt lacks {', '.join(missing)}")
+
+    # phi1: differential summing-node noise that S_az samples, as charge
+    phi1 = load(folder, "noise_phi1.dat")
+    v_sampled = measure.integrate_density(measure.column(phi1, "frequency"),
+                                          measure.column(phi1, "onoise"))
+    q_autozero = figures["cx_phi1_f"] * v_sampled
+
+    # phi2: output noise of the amplify phase, to the held differential output
+    phi2 = load(folder, "noise_phi2.dat")
+    v_amplify = measure.integrate_density(measure.column(phi2, "frequency"),
+                                          measure.column(phi2, "onoise"))
+
+    # electrode precharge, both sides
+    q_precharge = math.sqrt(2) * measure.ktc_charge(figures["temp_c"], figures["cel_f"])
+
+    step = 0.6
+    terms = {
+        "precharge": q_precharge / step,
+        "autozero": q_autozero / step,
+        "amplify": v_amplify / figures["gain_v_per_f"],
+    }
+    for name, value in terms.items():
+        print(f"{name}: {value * 1e15:.4f} fF rms")
+    total = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return {"noise_ff_rms": total * 1e15}
+
+
+BENCHES = {
+    "steps": steps,
+    "wake": wake,
+    "offset": offset,
+    "psrr": psrr,
+    "stability": stability,
+    "noise": noise,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m chemcap.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("chemcap.post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"chemcap.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

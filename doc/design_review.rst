@@ -1,0 +1,129 @@
+Design review of the channel plan
+=================================
+
+The channel plan was reviewed before design work by reading and hand arithmetic
+against the specification's rows. Each failing case found is listed below with
+its fix and the bench or test that covers it. The benches are in ``benches/``
+and run under ``signoff run signoff/chemcap.toml``; the tests run under
+``make test``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Wake-up with a 25 fF step. Both CMFB capacitor pairs were precharged in
+       power-down against VCMB at its rail and set A was inserted for the whole
+       first auto-zero, so the auto-zero common mode landed near 0.6 to 0.8 V,
+       the first sample read about 24% low and the first good one came near
+       14 us.
+     - Blocks the wake-up row
+     - The sequencer holds PRE for the first 6 wake-up cycles. PRE keeps both
+       pairs precharging from the running bias and ties the CMFB control node
+       to VCMB (TIE). Set A is inserted for the last 2 cycles only.
+     - ``wake`` bench at every corner (first held sample against the final
+       one); the sequencer testbench checks PRE for exactly 6 cycles
+   * - 2
+     - PD rises and the clock stops in the same cycle. A registered power-down
+       would never take effect and about 110 uA would keep flowing.
+     - Blocks the power-down current row
+     - PD sets PDANA and PRE asynchronously and clears the phase requests. Its
+       release passes a two-flop synchronizer.
+     - ``wake`` bench stops the clock in the cycle where PD rises; the
+       sequencer testbench has the same case with the clock stopped
+   * - 3
+     - The reference electrode's 25 fF of cells was left uncancelled, so the
+       summing nodes moved 24 to 35 mV at typical, the gain fell to 9.37 mV/fF
+       and the reading missed 2.0 fF at full scale.
+     - Blocks the typical reading row, threatens the model row
+     - VBH is 0.66 V, so the 250 fF baseline capacitor cancels 275 fF. The
+       remaining summing-node shift and its bow are budgeted.
+     - ``steps`` bench (gain, reading error, fit error) at every corner; the
+       model row once the model is built
+   * - 4
+     - Auto-zero leaves the OTA offset on the electrode charge (0.46 fF per mV).
+       With an ordinary input pair (2 to 2.4 mV sigma) the 3-sigma offset is
+       3.2 to 3.5 fF.
+     - Blocks the offset row
+     - The OTA input offset with its sinks and sources is held to 1.0 mV sigma
+       by long-L current sources in strong inversion and a large input pair.
+     - ``offset`` bench, 30 mismatch samples at typical; ``ota_ol`` bench
+       prints the OTA's own input offset, run with mismatch samples
+   * - 5
+     - The OTA noise sampled by the auto-zero switch was missing from the noise
+       budget. With a noise factor of 2 to 3 the total is 0.18 to 0.20 fF.
+     - Removes the noise margin
+     - The term is budgeted, the OTA noise factor is held to 2 and about 1 pF
+       of fixed output capacitance limits the sampled noise.
+     - ``noise`` bench, .noise on the auto-zero configuration as well as the
+       amplify one
+   * - 6
+     - With HOLD high the T&H outputs are tied to VOCM or frozen, so a PSRR
+       read there passes whatever the OTA does.
+     - A binding row could pass falsely
+     - The PSRR bench reads v(OP) - v(ON) in a held amplify phase, loaded by
+       the tracking T&H, and fits a 1 MHz sine together with a straight line,
+       so a leakage ramp is not read as ripple.
+     - ``psrr`` bench; ``tests/test_measure.py`` fits a known sine on a ramp
+       in both signs
+   * - 7
+     - Fast corner, 85 C, VDDA 1.32 V and VDDD 1.08 V. A sequencer output at
+       1.08 V on a VDDA gate leaves its PMOS 0.24 V on and leaks tens of nA per
+       gate.
+     - Blocks the power-down current row at an allowed pair of supplies
+     - Every sequencer output, PDANA included, enters phasegen through a level
+       shifter on VDDA.
+     - ``phasegen_tr`` bench run with VDDD at 1.08 V at the fast corner and at
+       1.32 V at the slow corner; the channel-level crossing run of the
+       ``wake`` bench is pending (see ``signoff/pending``)
+   * - 8
+     - Power-down at the fast corner and 85 C. A static driver always has one
+       device off, so the phase generator's 40 nA cannot come from long PMOS
+       devices and is really a limit on off width.
+     - Degrades margin
+     - The budget is kept as about 10 um of minimum-length off width in the
+       phase generator.
+     - ``wake`` bench (channel power-down current at every corner);
+       ``phasegen_tr`` bench prints the phase generator's own share
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - The T&H output returns to VOCM while tracking (5 of every 40 cycles)
+       and nothing says when it may be read, so an ADC sampling just before
+       the next sample reads zero. A registered VALID could stay high through
+       power-down.
+     - Wrong readings at the ADC
+     - VALID rises two cycles after the sample, falls one cycle before TRK
+       rises, and is cleared asynchronously by PD and reset. The ADC samples
+       only while VALID is high, and every channel bench reads the held output
+       only inside VALID.
+     - sequencer testbench (VALID timing, asynchronous clear); ``steps``,
+       ``wake`` and ``offset`` read inside VALID
+   * - 2.2
+     - No signal carried the 6-cycle CMFB precharge of the wake-up, and one
+       PDANA could not both start the bias at once and hold the CMFB tie.
+       Raw PD wired to the bias would bypass the level shifters.
+     - Blocks the wake-up row
+     - The sequencer has a separate PRE request. PDANA falls directly with PD
+       and, level-shifted, controls only the bias. PRE, also level-shifted,
+       holds the CMFB precharge and tie (TIE) and the electrode precharge.
+     - sequencer testbench (PRE and PDANA order); ``wake`` bench

@@ -1,0 +1,187 @@
+import math
+
+import numpy as np
+import pytest
+
+from chemcap import post
+from chemcap.measure import MeasureError
+
+PERIOD = 10e-6
+VDDD = 1.2
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def conversions(values, first_sample=4.6e-6, points_per_period=2000, extra=2e-6):
+    """Held output, VALID and TRK of back-to-back conversions sampled at
+    first_sample + k * PERIOD."""
+    end = first_sample + (len(values) - 1) * PERIOD + extra
+    time = np.linspace(0, end, int(end / PERIOD * points_per_period))
+    vout = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    trk = np.zeros_like(time)
+    for k, value in enumerate(values):
+        sample = first_sample + k * PERIOD
+        held = (time >= sample) & (time < sample + PERIOD - 1.25e-6)
+        vout[held] = value
+        valid[(time >= sample + 0.5e-6) & (time < sample + PERIOD - 1.5e-6)] = VDDD
+        trk[(time >= sample - 1.25e-6) & (time < sample)] = VDDD
+    return time, vout, valid, trk
+
+
+def test_steps_reads_staircase(tmp_path):
+    readings = [9.6e-3 * step + 1e-3 for step in post.STEPS_FF]
+    time, vout, valid, trk = conversions(readings)
+    current = np.full_like(time, 120e-6)
+    write_columns(tmp_path / "steps.dat", {"time": time, "vout": vout, "valid": valid, "trk": trk,
+                                           "vdda": np.full_like(time, 1.2),
+                                           "vddd": np.full_like(time, VDDD), "ivdda": current})
+    figures = post.steps(str(tmp_path))
+    assert figures["gain_mv_per_ff"] == pytest.approx(9.6, rel=1e-3)
+    assert figures["fit_error_ff"] == pytest.approx(0, abs=1e-3)
+    assert figures["read_error_ff"] == pytest.approx(1.1, rel=1e-2)
+    assert figures["p_active_uw"] == pytest.approx(144, rel=1e-3)
+
+
+def test_steps_missing_conversion_fails(tmp_path):
+    time, vout, valid, trk = conversions([0.1, 0.2, 0.3])
+    ones = np.ones_like(time)
+    write_columns(tmp_path / "steps.dat", {"time": time, "vout": vout, "valid": valid, "trk": trk,
+                                           "vdda": ones, "vddd": ones * VDDD, "ivdda": ones})
+    with pytest.raises(MeasureError, match="held readings"):
+        post.steps(str(tmp_path))
+
+
+def test_steps_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.steps(str(tmp_path))
+
+
+def wake_columns(values, release=21e-6, leak=60e-9):
+    time, vout, valid, trk = conversions(values, first_sample=release + 4.4e-6)
+    pd = np.where((time > 6e-6) & (time < release), VDDD, 0.0)
+    current = np.where(pd > 0, leak, 130e-6)
+    # a discharge tail early in power-down is not part of the leakage
+    current[(time > 6e-6) & (time < 8e-6)] = 5e-6
+    return {"time": time, "vout": vout, "valid": valid, "trk": trk, "pd": pd,
+            "vddd": np.full_like(time, VDDD), "ivdda": current}
+
+
+def test_wake_first_sample_settled(tmp_path):
+    write_columns(tmp_path / "wake.dat", wake_columns([0.2480, 0.2490, 0.2495]))
+    figures = post.wake(str(tmp_path))
+    assert figures["wake_us"] == pytest.approx(4.4, abs=0.01)
+    assert figures["i_pd_na"] == pytest.approx(60, rel=0.01)
+
+
+def test_wake_late_settling(tmp_path):
+    write_columns(tmp_path / "wake.dat", wake_columns([0.19, 0.2490, 0.2495]))
+    assert post.wake(str(tmp_path))["wake_us"] == pytest.approx(14.4, abs=0.01)
+
+
+def test_wake_without_power_down_fails(tmp_path):
+    columns = wake_columns([0.25, 0.25, 0.25])
+    columns["pd"] = np.zeros_like(columns["time"])
+    write_columns(tmp_path / "wake.dat", columns)
+    with pytest.raises(MeasureError, match="raise PD once"):
+        post.wake(str(tmp_path))
+
+
+@pytest.mark.parametrize("second", [-12e-3, 12e-3])
+def test_offset_reads_second_conversion(tmp_path, second):
+    time, vout, valid, trk = conversions([5e-3, second])
+    write_columns(tmp_path / "offset.dat", {"time": time, "vout": vout, "valid": valid, "trk": trk,
+                                            "vddd": np.full_like(time, VDDD)})
+    assert post.offset(str(tmp_path))["offset_ff"] == pytest.approx(second / 10e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_psrr_fits_held_phase(tmp_path, sign):
+    time = np.linspace(0, 19.5e-6, 39001)
+    sh = np.where(time > 12.9e-6, VDDD, 0.0)
+    hold = np.where(time > 8e-6, VDDD, 0.0)
+    vdda = 1.2 + 10e-3 * np.sin(2 * math.pi * 1e6 * time)
+    # 10 uV of ripple on a drifting output: 60 dB
+    vdiff = 0.25 + sign * 10e-6 * np.sin(2 * math.pi * 1e6 * time + 1.0) + sign * 500 * time
+    vdiff[time < 12.9e-6] = 0.0
+    write_columns(tmp_path / "psrr.dat", {"time": time, "vdiff": vdiff, "sh": sh, "hold": hold,
+                                          "vdda": vdda, "vddd": np.full_like(time, VDDD)})
+    assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_psrr_without_hold_fails(tmp_path):
+    time = np.linspace(0, 19.5e-6, 3901)
+    zeros = np.zeros_like(time)
+    write_columns(tmp_path / "psrr.dat", {"time": time, "vdiff": zeros, "sh": zeros + VDDD,
+                                          "hold": zeros, "vdda": zeros + 1.2,
+                                          "vddd": zeros + VDDD})
+    with pytest.raises(MeasureError, match="never held"):
+        post.psrr(str(tmp_path))
+
+
+def write_loop(path, dc_gain, pole1, pole2):
+    frequency = np.logspace(1, 10, 901)
+    s = 1j * frequency
+    loop = dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+    write_columns(path, {"frequency": frequency, "loop_re": loop.real, "loop_im": loop.imag})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_stability_takes_worst_of_each_loop(tmp_path, order):
+    poles = [3e7, 1e7]
+    if order:
+        poles.reverse()
+    write_loop(tmp_path / "loop_phi1.dat", 1000, 1e4, poles[0])
+    write_loop(tmp_path / "loop_phi2.dat", 1000, 1e4, poles[1])
+    write_loop(tmp_path / "loop_cm_phi1.dat", 100, 1e5, poles[1])
+    write_loop(tmp_path / "loop_cm_phi2.dat", 100, 1e5, poles[0])
+    figures = post.stability(str(tmp_path))
+    assert figures["pm_dm_deg"] == pytest.approx(51.8, abs=0.5)
+    # the common-mode loops cross near 7.86 MHz with their first pole at 100 kHz
+    assert figures["pm_cm_deg"] == pytest.approx(52.5, abs=0.5)
+
+
+def test_stability_missing_loop_fails(tmp_path):
+    write_loop(tmp_path / "loop_phi1.dat", 1000, 1e4, 1e7)
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.stability(str(tmp_path))
+
+
+def test_noise_sums_terms(tmp_path):
+    frequency = np.linspace(10, 1e8 + 10, 10001)
+    # 100 uV rms at the summing node and 1 mV rms at the output
+    write_columns(tmp_path / "noise_phi1.dat", {"frequency": frequency,
+                                                "onoise": np.full_like(frequency, 1e-8)})
+    write_columns(tmp_path / "noise_phi2.dat", {"frequency": frequency,
+                                                "onoise": np.full_like(frequency, 1e-7)})
+    (tmp_path / "noise.txt").write_text(
+        "temp_c = 85\ncx_phi1_f = 350e-15\ncel_f = 275e-15\ngain_v_per_f = 1e13\n")
+    figures = post.noise(str(tmp_path))
+    precharge = math.sqrt(2 * 1.380649e-23 * 358.15 * 275e-15) / 0.6
+    autozero = 350e-15 * 100e-6 / 0.6
+    amplify = 1e-3 / 1e13
+    expected = math.sqrt(precharge ** 2 + autozero ** 2 + amplify ** 2) * 1e15
+    assert figures["noise_ff_rms"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_missing_figure_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("temp_c = 85\n")
+    with pytest.raises(MeasureError, match="lacks"):
+        post.noise(str(tmp_path))
+
+
+def test_main_rejects_unknown_bench(capsys):
+    assert post.main(["post", "nosuch", "/tmp"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_main_reports_failure(tmp_path, capsys):
+    assert post.main(["post", "steps", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -17,7 +17,7 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench clean
+TARGETS = rtl logic-bench test sim clean
 
 .DEFAULT_GOAL := rtl
 .DELETE_ON_ERROR:
@@ -59,6 +59,28 @@ run_bench = $(VVP) -n $(1) > $(1:.vvp=.log) 2>&1; status=$$?; \
 logic-bench: $(LOGIC_VVP) $(RESET_VVP) | icarus
 	@$(call run_bench,$(LOGIC_VVP),failures)
 	@$(call run_bench,$(RESET_VVP),reset_unknowns)
+
+# Python tests
+PYTHON ?= python3
+
+test:
+	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || { echo "make: numpy, scipy and pytest are needed (pip install -r requirements.txt)" >&2; exit 1; }
+	$(PYTHON) -m pytest -q tests
+
+# One bench at one corner while designing, e.g. make sim BENCH=steps CORNER=tt
+CONFIG = signoff/chemcap.toml
+BENCH_NAMES := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CONFIG))
+CORNER_NAMES := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$$/\1/p;}' signoff/chemcap.limits.toml)
+CORNER ?= tt
+
+sim: rtl
+	@test -n "$(BENCH)" || { echo "make: say which bench, e.g. make sim BENCH=steps (benches: $(BENCH_NAMES))" >&2; exit 1; }
+	@case " $(BENCH_NAMES) " in *" $(BENCH) "*) ;; *) echo "make: unknown bench '$(BENCH)' (benches: $(BENCH_NAMES))" >&2; exit 1 ;; esac
+	@case " $(CORNER_NAMES) " in *" $(CORNER) "*) ;; *) echo "make: unknown corner '$(CORNER)' (corners: $(CORNER_NAMES))" >&2; exit 1 ;; esac
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	@for log in $(BUILD)/signoff/chemcap.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)*/post.log; do \
+		if [ -f "$$log" ]; then cat "$$log"; fi; done
 
 clean:
 	rm -rf $(BUILD)

@@ -83,7 +83,7 @@ XCPD pd 0 cap_cmim w=1.8u l=1.8u
 .control
 set num_threads=1
 save vdda i(vmetera) i(vmeterd) p1 p1d p1db p2 p2b sa sab ra rab sb sbb rb rbb tie tieb tb tbb ti tib th thb pd
-tran 20p 6.9u
+tran 50p 6.9u 0 1n
 
 meas tran vdda_level find v(vdda) at=1u
 let level = vdda_level / 2

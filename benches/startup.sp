@@ -73,18 +73,13 @@ meas tran i_su find @n.xbp.xmu1.nsg13_lv_nmos[ids] at=5.9u
 let t_ramp_us = t95_r*1e6
 let t_pd_us = (t95_p - 2u)*1e6
 let t_settle_us = (t1_p - 2u)*1e6
-let t_start_us = t_ramp_us
-if t_pd_us > t_ramp_us
-  let t_start_us = t_pd_us
-end
 let i_pd_na = -i_pd*1e9
 let i_pd_ota_na = -i_pdo*1e9
 let i_pd_bias_na = i_pd_na - i_pd_ota_na
 let i_startup_na = abs(i_su)*1e9
 let i_ref_ua = iend_p*1e6
-echo "t_start_us = $&t_start_us"
-echo "t_ramp_us = $&t_ramp_us"
-echo "t_pd_us = $&t_pd_us"
+echo "t_ramp_us = $&t_ramp_us" > startup.txt
+echo "t_pd_us = $&t_pd_us" >> startup.txt
 echo "t_settle_us = $&t_settle_us"
 echo "i_ref_ua = $&i_ref_ua"
 echo "i_startup_na = $&i_startup_na"

@@ -4,26 +4,33 @@
 
 * Gate library
 
-.subckt phasegen_inv A Y VDD VSS wn=0.15u wp=0.3u
-* NMOS at min L leaks least; PMOS at L = 0.2 um leaks a quarter of min L
-XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
-XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.2u ng=1
+* Every pull-down is a stack of two and every pull-up is at L = 0.3 um, because narrow
+* min-L devices leak about 0.5 nA each at fast_hot whatever their width.
+.subckt phasegen_inv A Y VDD VSS wn=0.3u wp=0.3u
+* stacked pull-down, a third of the off current
+XMN1 Y A STACK VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMN2 STACK A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+* L = 0.3 um, half the off current of min L
+XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.3u ng=1
 .ends phasegen_inv
 
 .subckt phasegen_nor2 A B Y VDD VSS
-* min width, low leakage
-XMNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* stacked pull-up, twice min width
-XMPA STACK A VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
-XMPB Y B STACK VDD sg13_lv_pmos w=0.3u l=0.2u ng=1
+* stacked pull-downs, low leakage
+XMNA1 Y A STACKA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNA2 STACKA A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNB1 Y B STACKB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNB2 STACKB B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* series pull-up, wider to keep the rising edge near the inverter's
+XMPA STACKP A VDD VDD sg13_lv_pmos w=0.45u l=0.3u ng=1
+XMPB Y B STACKP VDD sg13_lv_pmos w=0.45u l=0.3u ng=1
 .ends phasegen_nor2
 
 * Cross-coupled shifter with its input inverter on VDDD
 .subckt phasegen_ls VDDA VSSA VDDD IN OUT OUTB
-* min size on VDDD
-XMNI IN_B IN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMPI IN_B IN VDDD VDDD sg13_lv_pmos w=0.3u l=0.2u ng=1
+* input inverter on VDDD, stacked and long like the VDDA gates
+XMNI1 IN_B IN STACKI VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNI2 STACKI IN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPI IN_B IN VDDD VDDD sg13_lv_pmos w=0.3u l=0.3u ng=1
 * stacked pull-downs, low leakage, still far stronger than the pull-ups at VDDD 1.08 V
 XMN1A OUTB IN STACK1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN1B STACK1 IN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -47,12 +54,11 @@ XOUT SLOW Y VDD VSS phasegen_inv
 .ends phasegen_delay
 
 * Complementary output pair, X trails XB by one stage on both edges
-.subckt phasegen_drive S X XB VDD VSS wn=0.3u wp=0.6u
+.subckt phasegen_drive S X XB VDD VSS wn=0.6u wp=0.9u
 XPRE S S_B VDD VSS phasegen_inv
 XOUT S_B X VDD VSS phasegen_inv wn={wn} wp={wp}
 XOUTB S XB VDD VSS phasegen_inv wn={wn} wp={wp}
 .ends phasegen_drive
-
 
 * Level shifters
 
@@ -78,19 +84,19 @@ XSHLB SH_LATE SH_LATE_B VDDA VSSA phasegen_inv
 XP1NOR AZ_B P2_LATE P1_ON VDDA VSSA phasegen_nor2
 XP1OFF P1_ON P1_OFF VDDA VSSA phasegen_inv
 * S_az gates, 17 fF
-XP1DRV P1_ON P1 P1B VDDA VSSA phasegen_drive wn=0.3u wp=0.6u
+XP1DRV P1_ON P1 P1B VDDA VSSA phasegen_drive wn=0.6u wp=0.9u
 XP1DLY P1 P1_LATE VDDA VSSA phasegen_delay
 
 XP1DNOR P1_LATE PRE_I P1D_OFF VDDA VSSA phasegen_nor2
 XP1DON P1D_OFF P1D_ON VDDA VSSA phasegen_inv
 * S_pre, S_bh, S_fr gates, 12 and 19 fF
-XP1DDRV P1D_ON P1D P1DB VDDA VSSA phasegen_drive wn=0.3u wp=0.6u
+XP1DDRV P1D_ON P1D P1DB VDDA VSSA phasegen_drive wn=0.6u wp=0.9u
 XP1DDLY P1D P1D_LATE VDDA VSSA phasegen_delay
 
 XP2NOR SH_LATE_B P1D_LATE P2_ON VDDA VSSA phasegen_nor2
 XP2OFF P2_ON P2_OFF VDDA VSSA phasegen_inv
 * S_sh, S_bl, S_fo gates, 16 and 17 fF
-XP2DRV P2_ON P2 P2B VDDA VSSA phasegen_drive wn=0.3u wp=0.6u
+XP2DRV P2_ON P2 P2B VDDA VSSA phasegen_drive wn=0.6u wp=0.9u
 XP2DLY P2 P2_LATE VDDA VSSA phasegen_delay
 
 * CMFB set A, inserted in phase 1 once TIE is low
@@ -100,8 +106,8 @@ XSAREQB SA_REQ SA_REQ_B VDDA VSSA phasegen_inv
 XSANOR SA_REQ_B RA_LATE SA_ON VDDA VSSA phasegen_nor2
 XRANOR SA_REQ SA_LATE RA_ON VDDA VSSA phasegen_nor2
 * CMFB switch gates, a few fF
-XSADRV SA_ON SA SAB VDDA VSSA phasegen_drive wn=0.15u wp=0.3u
-XRADRV RA_ON RA RAB VDDA VSSA phasegen_drive wn=0.15u wp=0.3u
+XSADRV SA_ON SA SAB VDDA VSSA phasegen_drive wn=0.3u wp=0.45u
+XRADRV RA_ON RA RAB VDDA VSSA phasegen_drive wn=0.3u wp=0.45u
 XSADLY SA SA_LATE VDDA VSSA phasegen_delay
 XRADLY RA RA_LATE VDDA VSSA phasegen_delay
 
@@ -110,16 +116,16 @@ XRADLY RA RA_LATE VDDA VSSA phasegen_delay
 XSBNOR P2_OFF RB_LATE SB_ON VDDA VSSA phasegen_nor2
 XRBNOR P2_ON SB_LATE RB_ON VDDA VSSA phasegen_nor2
 * CMFB switch gates, a few fF
-XSBDRV SB_ON SB SBB VDDA VSSA phasegen_drive wn=0.15u wp=0.3u
-XRBDRV RB_ON RB RBB VDDA VSSA phasegen_drive wn=0.15u wp=0.3u
+XSBDRV SB_ON SB SBB VDDA VSSA phasegen_drive wn=0.3u wp=0.45u
+XRBDRV RB_ON RB RBB VDDA VSSA phasegen_drive wn=0.3u wp=0.45u
 XSBDLY SB SB_LATE VDDA VSSA phasegen_delay
 XRBDLY RB RB_LATE VDDA VSSA phasegen_delay
 
 * CMFB tie and bias power-down
 
 * light loads
-XTIEDRV PRE_I TIE TIEB VDDA VSSA phasegen_drive wn=0.15u wp=0.3u
-XPDDRV PD_I PD PDB VDDA VSSA phasegen_drive wn=0.15u wp=0.3u
+XTIEDRV PRE_I TIE TIEB VDDA VSSA phasegen_drive wn=0.3u wp=0.45u
+XPDDRV PD_I PD PDB VDDA VSSA phasegen_drive wn=0.3u wp=0.45u
 
 * Track and hold
 
@@ -130,10 +136,10 @@ XTBNOR TRK_B TH_LATE TB_ON VDDA VSSA phasegen_nor2
 XTINOR TRK_LATE_B TH_LATE TI_ON VDDA VSSA phasegen_nor2
 XTHNOR TRK_I TI_LATE TH_ON VDDA VSSA phasegen_nor2
 * T&H bottom and input switches, 7 and 14 fF
-XTBDRV TB_ON TB TBB VDDA VSSA phasegen_drive wn=0.3u wp=0.6u
-XTIDRV TI_ON TI TIB VDDA VSSA phasegen_drive wn=0.3u wp=0.6u
+XTBDRV TB_ON TB TBB VDDA VSSA phasegen_drive wn=0.6u wp=0.9u
+XTIDRV TI_ON TI TIB VDDA VSSA phasegen_drive wn=0.6u wp=0.9u
 * hold short, a few fF
-XTHDRV TH_ON TH THB VDDA VSSA phasegen_drive wn=0.15u wp=0.3u
+XTHDRV TH_ON TH THB VDDA VSSA phasegen_drive wn=0.3u wp=0.45u
 XTIDLY TI TI_LATE VDDA VSSA phasegen_delay
 XTHDLY TH TH_LATE VDDA VSSA phasegen_delay
 

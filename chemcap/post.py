@@ -81,9 +81,13 @@ def wake(folder):
     threshold = logic_threshold(data)
     rises = time[1:][(pd[:-1] <= threshold) & (pd[1:] > threshold)]
     falls = falling_edges(time, pd, threshold)
-    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
-        raise MeasureError("the wake deck must raise PD once and release it once")
-    down, release = rises[0], falls[0]
+    if len(rises) != 1:
+        raise MeasureError(f"the wake deck must raise PD once while running, not {len(rises)} times")
+    down = rises[0]
+    after = falls[falls > down]
+    if len(after) != 1:
+        raise MeasureError("the wake deck must release PD once after raising it")
+    release = after[0]
 
     # leakage over the last 40% of power-down, once the nodes have discharged,
     # ending 50 ns before the release so that no start-up current is averaged in
@@ -138,12 +142,27 @@ def stability(folder):
     }
 
 
+def startup(folder):
+    figures = measure.read_figures(os.path.join(folder, "startup.txt"))
+    missing = [name for name in ("t_ramp_us", "t_pd_us") if name not in figures]
+    if missing:
+        raise MeasureError(f"startup.txt lacks {', '.join(missing)}")
+    return {"t_start_us": measure.worst([figures["t_ramp_us"], figures["t_pd_us"]], lowest=False)}
+
+
 def noise(folder):
     figures = measure.read_figures(os.path.join(folder, "noise.txt"))
-    needed = ("temp_c", "cx_phi1_f", "cel_f", "gain_v_per_f")
+    needed = ("temp_c", "cx_phi1_f", "cel_f", "gain_v_per_f", "rppd_ohm", "rppd_density")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise MeasureError(f"noise.txt lacks {', '.join(missing)}")
+
+    # A silent rppd would leave the bias noise out of the estimate.
+    ratio = figures["rppd_density"] ** 2 / (
+        4 * measure.BOLTZMANN * (figures["temp_c"] + 273.15) * figures["rppd_ohm"])
+    print(f"rppd noise against 4kTR: {ratio:.3f}")
+    if not 0.5 < ratio < 2:
+        raise MeasureError(f"rppd noise is {ratio:.3f} of 4kTR, so .noise does not see the kit's resistor")
 
     # phi1: differential summing-node noise that S_az samples, as charge
     phi1 = load(folder, "noise_phi1.dat")
@@ -178,6 +197,7 @@ BENCHES = {
     "psrr": psrr,
     "stability": stability,
     "noise": noise,
+    "startup": startup,
 }
 
 

@@ -66,7 +66,8 @@ def test_steps_missing_file_fails(tmp_path):
 
 def wake_columns(values, release=21e-6, leak=60e-9):
     time, vout, valid, trk = conversions(values, first_sample=release + 4.4e-6)
-    pd = np.where((time > 6e-6) & (time < release), VDDD, 0.0)
+    # PD starts high, as after power-on, and is released once before the test
+    pd = np.where(((time > 6e-6) & (time < release)) | (time < 0.2e-6), VDDD, 0.0)
     current = np.where(pd > 0, leak, 130e-6)
     # a discharge tail early in power-down is not part of the leakage
     current[(time > 6e-6) & (time < 8e-6)] = 5e-6
@@ -154,6 +155,11 @@ def test_stability_missing_loop_fails(tmp_path):
         post.stability(str(tmp_path))
 
 
+# 10 kohm at 85 C makes 13.3 nV/sqrt(Hz)
+RPPD_LINES = "rppd_ohm = 10e3\nrppd_density = {:.6e}\n".format(
+    math.sqrt(4 * 1.380649e-23 * 358.15 * 10e3))
+
+
 def test_noise_sums_terms(tmp_path):
     frequency = np.linspace(10, 1e8 + 10, 10001)
     # 100 uV rms at the summing node and 1 mV rms at the output
@@ -162,13 +168,26 @@ def test_noise_sums_terms(tmp_path):
     write_columns(tmp_path / "noise_phi2.dat", {"frequency": frequency,
                                                 "onoise": np.full_like(frequency, 1e-7)})
     (tmp_path / "noise.txt").write_text(
-        "temp_c = 85\ncx_phi1_f = 350e-15\ncel_f = 275e-15\ngain_v_per_f = 1e13\n")
+        "temp_c = 85\ncx_phi1_f = 350e-15\ncel_f = 275e-15\ngain_v_per_f = 1e13\n"
+        + RPPD_LINES)
     figures = post.noise(str(tmp_path))
     precharge = math.sqrt(2 * 1.380649e-23 * 358.15 * 275e-15) / 0.6
     autozero = 350e-15 * 100e-6 / 0.6
     amplify = 1e-3 / 1e13
     expected = math.sqrt(precharge ** 2 + autozero ** 2 + amplify ** 2) * 1e15
     assert figures["noise_ff_rms"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_silent_rppd_fails(tmp_path):
+    frequency = np.linspace(10, 1e8 + 10, 11)
+    for name in ("noise_phi1.dat", "noise_phi2.dat"):
+        write_columns(tmp_path / name, {"frequency": frequency,
+                                        "onoise": np.full_like(frequency, 1e-8)})
+    (tmp_path / "noise.txt").write_text(
+        "temp_c = 85\ncx_phi1_f = 350e-15\ncel_f = 275e-15\ngain_v_per_f = 1e13\n"
+        "rppd_ohm = 10e3\nrppd_density = 1e-12\n")
+    with pytest.raises(MeasureError, match="rppd"):
+        post.noise(str(tmp_path))
 
 
 def test_noise_missing_figure_fails(tmp_path):
@@ -185,3 +204,21 @@ def test_main_rejects_unknown_bench(capsys):
 def test_main_reports_failure(tmp_path, capsys):
     assert post.main(["post", "steps", str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_startup_takes_the_slower_start(tmp_path):
+    for ramp, release in ((1.2, 0.5), (0.5, 1.2)):
+        (tmp_path / "startup.txt").write_text(f"t_ramp_us = {ramp}\nt_pd_us = {release}\n")
+        assert post.startup(str(tmp_path))["t_start_us"] == pytest.approx(1.2)
+
+
+def test_startup_missing_figure_fails(tmp_path):
+    (tmp_path / "startup.txt").write_text("t_ramp_us = 1.0\n")
+    with pytest.raises(MeasureError, match="t_pd_us"):
+        post.startup(str(tmp_path))
+
+
+def test_startup_garbled_figure_fails(tmp_path):
+    (tmp_path / "startup.txt").write_text("t_ramp_us = fast\nt_pd_us = 1.0\n")
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path))

@@ -24,6 +24,14 @@ def load(folder, name):
     return measure.read_wrdata(os.path.join(folder, name))
 
 
+def load_figures(folder, name, needed):
+    figures = measure.read_figures(os.path.join(folder, name))
+    missing = [figure for figure in needed if figure not in figures]
+    if missing:
+        raise MeasureError(f"{name} lacks {', '.join(missing)}")
+    return figures
+
+
 def logic_threshold(data):
     return 0.5 * float(np.max(measure.column(data, "vddd")))
 
@@ -143,19 +151,13 @@ def stability(folder):
 
 
 def startup(folder):
-    figures = measure.read_figures(os.path.join(folder, "startup.txt"))
-    missing = [name for name in ("t_ramp_us", "t_pd_us") if name not in figures]
-    if missing:
-        raise MeasureError(f"startup.txt lacks {', '.join(missing)}")
+    figures = load_figures(folder, "startup.txt", ("t_ramp_us", "t_pd_us"))
     return {"t_start_us": measure.worst([figures["t_ramp_us"], figures["t_pd_us"]], lowest=False)}
 
 
 def noise(folder):
-    figures = measure.read_figures(os.path.join(folder, "noise.txt"))
-    needed = ("temp_c", "cx_phi1_f", "cel_f", "gain_v_per_f", "rppd_ohm", "rppd_density")
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise MeasureError(f"noise.txt lacks {', '.join(missing)}")
+    figures = load_figures(folder, "noise.txt", ("temp_c", "cx_phi1_f", "cel_f", "gain_v_per_f",
+                                                 "rppd_ohm", "rppd_density"))
 
     # A silent rppd would leave the bias noise out of the estimate.
     ratio = figures["rppd_density"] ** 2 / (

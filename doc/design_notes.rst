@@ -14,7 +14,7 @@ and the held T&H plates reach no DC path in power-down, only capacitors, so the
 matrix is nearly singular. We added ``rshunt=1e12`` to the ``[spice]`` options.
 The 1 Tohm shunt leaks far less than the junctions do, and sample 4 then ran
 with an offset of -0.033 fF. Two of the ten PSRR samples at tt (samples 2 and
-another) still fail the same way, so the fix is not complete; see the PSRR row
+8) still fail the same way, so the fix is not complete; see the PSRR row
 of ``signoff/pending``.
 
 Wake-up figure read the wrong edge
@@ -22,7 +22,7 @@ Wake-up figure read the wrong edge
 
 The wake deck starts in power-down, so the first PD edge the measurement saw
 was the release at the start of the run and it refused the deck. The post now
-takes the last rise of PD while running and the first fall after it.
+takes the one rise of PD after the start and the first fall after that rise.
 
 Noise counted coupled bottom-plate noise as charge
 --------------------------------------------------

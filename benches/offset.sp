@@ -2,6 +2,7 @@ chemcap channel: residual offset at zero cell difference after wake-up
 .include cells/chemcap_channel.spice
 .include benches/parts.inc
 .include benches/sequencer.inc
+.include benches/powerdown.inc
 
 * supplies
 VDDA vdda 0 {vdd}

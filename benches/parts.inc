@@ -44,8 +44,9 @@ Xadcn OUTN adcload
 * levels come in as ports (tied to VDDA or ground by the deck). The differential
 * loop is opened at the OTA inputs (XPO, XNO forward; XP, XN return) and the
 * common-mode loop at the CMFB control node (CMCO forward, CMCR return); the
-* deck places its probes across those pairs.
-.subckt corebed VDDA XP XN XPO XNO CMCO CMCR OP ON P1 P1B P1D P1DB P2 P2B SA SAB RA RAB SB SBB RB RBB TB TBB TI TIB TH THB
+* deck places its probes across those pairs. AZ = 1 for the auto-zero copy
+* (S_az closed), 0 for the amplify copy.
+.subckt corebed VDDA XP XN XPO XNO CMCO CMCR OP ON P1 P1B P1D P1DB P2 P2B SA SAB RA RAB SB SBB RB RBB TB TBB TI TIB TH THB az=0
 Xbias VDDA 0 0 VBP VBPC VBN VBNC VCMB bias
 Xreferences VPRE VICM VOCM VBH references
 Xsense ELS CELLS electrode
@@ -53,7 +54,7 @@ Xreference ELR CELLR electrode
 Csense CELLS 0 25f
 Creference CELLR 0 25f
 Xswnet VDDA 0 ELS ELR XP XN OP ON VPRE VICM VOCM VBH P1 P1B P1D P1DB P2 P2B swnet
-Xcore VDDA 0 XPO XNO OP ON VBP VBPC VBN VBNC CMCO ota_core
+Xcore VDDA 0 XPO XNO OP ON VBP VBPC VBN VBNC CMCO 0 ota_core
 Xcmfb VDDA 0 OP ON CMCR VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB 0 VDDA ota_cmfb
 Xtnh VDDA 0 OP ON OUTP OUTN VOCM TB TBB TI TIB TH THB tnh
 Xadcp OUTP adcload
@@ -63,24 +64,33 @@ Xadcn OUTN adcload
 Cwop OP 0 20f
 Cwon ON 0 20f
 
-* DC fixtures, noiseless and open above 1 Hz. They stand in for the charge that
-* the switches leave on nodes with no DC path: each inserted CMFB capacitor
-* holds its reference less VCMB, each summing node sits VOCM - VICM below the
-* opposite output, and the held T&H plates sit at VOCM.
-Rfa1 Xcmfb.cap ca1 1T noisy=0
+* DC fixtures, noiseless and no part of the circuit. They stand in for the charge
+* that the switches leave on nodes with no DC path, and must beat the gate leakage
+* of what those nodes drive: at fast_hot, 85 C, about 150 pA per CMFB capacitor
+* (the sink gates) and 90 pA per summing node (the input pair). The CMFB fixtures
+* are 10 Mohm (1.5 mV of error) and the summing-node fixtures 100 Mohm (9 mV).
+* Their corners with the node capacitance lie near 40 kHz and 3 kHz, and a
+* summing-node fixture passes 1% of the current of Cf at 3 MHz. A 1 Tohm fixture
+* let that leakage move the CMFB capacitors by 0.16 V and rail the outputs.
+* Each inserted CMFB capacitor holds its reference less VCMB (the precharge
+* switches of the other set agree with this); each summing node sits VOCM - VICM
+* below the opposite output in amplify, and at the opposite output in auto-zero,
+* where S_az also ties it.
+Rfa1 Xcmfb.cap ca1 10meg noisy=0
 Bfa1 ca1 0 v = v(Xcmfb.aop) - v(VICM) + v(VCMB)
-Rfa2 Xcmfb.can ca2 1T noisy=0
+Rfa2 Xcmfb.can ca2 10meg noisy=0
 Bfa2 ca2 0 v = v(Xcmfb.aon) - v(VICM) + v(VCMB)
-Rfb1 Xcmfb.cbp cb1 1T noisy=0
+Rfb1 Xcmfb.cbp cb1 10meg noisy=0
 Bfb1 cb1 0 v = v(Xcmfb.bop) - v(VOCM) + v(VCMB)
-Rfb2 Xcmfb.cbn cb2 1T noisy=0
+Rfb2 Xcmfb.cbn cb2 10meg noisy=0
 Bfb2 cb2 0 v = v(Xcmfb.bon) - v(VOCM) + v(VCMB)
-Rfx1 XP fx1 1T noisy=0
-Bfx1 fx1 0 v = v(ON) - v(VOCM) + v(VICM)
-Rfx2 XN fx2 1T noisy=0
-Bfx2 fx2 0 v = v(OP) - v(VOCM) + v(VICM)
-Rft1 Xtnh.topp VOCM 1T noisy=0
-Rft2 Xtnh.topn VOCM 1T noisy=0
-Rfo1 OUTP VOCM 1T noisy=0
-Rfo2 OUTN VOCM 1T noisy=0
+Rfx1 XP fx1 100meg noisy=0
+Bfx1 fx1 0 v = v(ON) - (1 - {az})*(v(VOCM) - v(VICM))
+Rfx2 XN fx2 100meg noisy=0
+Bfx2 fx2 0 v = v(OP) - (1 - {az})*(v(VOCM) - v(VICM))
+* the held T&H plates sit at VOCM; the tracking switches win over 1 Gohm
+Rft1 Xtnh.topp VOCM 1G noisy=0
+Rft2 Xtnh.topn VOCM 1G noisy=0
+Rfo1 OUTP VOCM 1G noisy=0
+Rfo2 OUTN VOCM 1G noisy=0
 .ends corebed

@@ -2,6 +2,7 @@ chemcap channel: differential supply rejection at 1 MHz in a held amplify phase
 .include cells/chemcap_channel.spice
 .include benches/parts.inc
 .include benches/sequencer.inc
+.include benches/powerdown.inc
 
 * supplies, 10 mV of VDDA ripple at 1 MHz
 VDDA vdda 0 dc {vdd} sin({vdd} 10m 1meg)

@@ -20,7 +20,7 @@ VDDR vddr 0 pwl(0 0 1u {vdd})
 VPDR pdr 0 0
 XBR vddr 0 pdr vbpr vbpcr vbnr vbncr vcmbr bias
 XOR vddr 0 xpr xnr opr onr vbpr vbpcr vbnr vbncr vcmbr vicm vocm
-+ lo vddr vddr lo lo vddr vddr lo vddr lo ota
++ lo vddr vddr lo lo vddr vddr lo vddr lo pdr ota
 XSR1 onr vddr xpr 0 sg13_lv_nmos w=2u l=0.13u
 XSR2 onr lo xpr vddr sg13_lv_pmos w=2u l=0.13u
 XSR3 opr vddr xnr 0 sg13_lv_nmos w=2u l=0.13u
@@ -37,7 +37,7 @@ VPDS pds 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 RPD pds pdp 1k
 XBP vddp 0 pdp vbpp vbpcp vbnp vbncp vcmbp bias
 XOP vddpo 0 xpp xnp opp onp vbpp vbpcp vbnp vbncp vcmbp vicm vocm
-+ lo vddp vddp lo lo vddp vddp lo vddp lo ota
++ lo vddp vddp lo lo vddp vddp lo vddp lo pdp ota
 XSP1 onp vddp xpp 0 sg13_lv_nmos w=2u l=0.13u
 XSP2 onp lo xpp vddp sg13_lv_pmos w=2u l=0.13u
 XSP3 opp vddp xnp 0 sg13_lv_nmos w=2u l=0.13u

@@ -2,6 +2,7 @@ chemcap channel: staircase of cell capacitance steps at 100 kS/s
 .include cells/chemcap_channel.spice
 .include benches/parts.inc
 .include benches/sequencer.inc
+.include benches/powerdown.inc
 
 * supplies
 VDDA vdda 0 {vdd}

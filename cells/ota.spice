@@ -1,5 +1,5 @@
 * Fully differential folded-cascode OTA, regulated NMOS cascodes, dual-reference SC CMFB
-.subckt ota_core VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMC
+.subckt ota_core VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMC PD
 
 * tail
 * 44 source fingers, about 60 uA at tt
@@ -40,6 +40,15 @@ XMS5 FP VBN VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
 XMS6 FP CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
 XMS7 FP CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
 XMS8 FP CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+
+* power-down clamps on the folding nodes
+* In power-down every OTA current is off, so the folding nodes would float on leakage;
+* the clamps hold them at VSSA, where the leakage leaves them anyway, so no current
+* flows. Minimum size: about 1 fF on a node that carries 30 fF of cascode and sink
+* junctions, and off-state leakage near 1 nA at fast_hot, equal on both sides,
+* against the 14 uA branch.
+XMZ1 FN PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMZ2 FP PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 
 * output load, 1 pF
 XCL1 OP VSSA cap_cmim w=25.82u l=25.82u
@@ -84,7 +93,7 @@ XRB6 CBN RB VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
 XTIE CMC TIE VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
 .ends ota_cmfb
 
-.subckt ota VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB TIE TIEB
-Xcore VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMC ota_core
+.subckt ota VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB TIE TIEB PD
+Xcore VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMC PD ota_core
 Xcmfb VDDA VSSA OP ON CMC VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB TIE TIEB ota_cmfb
 .ends ota

@@ -48,16 +48,34 @@ PSRR with a full-scale output
 -----------------------------
 
 The PSRR bench holds the amplify phase with a 25 fF difference on the
-electrodes, so the outputs sit about 245 mV apart. At tt the eight samples that
-ran gave 36.6 to 39.1 dB against the 45 dB row. An AC run of the same amplify
-configuration with the OTA outputs balanced gives 52 to 66 dB over eight
-mismatch seeds, so most of the rejection is lost in the full transient
-channel. Two runs of sample 1's deck outside ``signoff`` split the cause. With
-equal electrodes (a balanced output) the sample gives 54.8 dB, and at full
-scale with no mismatch at all it gives 37.9 dB. The loss is therefore
-systematic and follows the output swing: the two outputs sit at different
-operating points, so they take different shares of the ripple. The device that
-does this is not found yet. A 1 pF capacitor from VBP and from VBPC to VDDA,
-tried on the same sample, moved it only from 36.9 to 39.0 dB, so the PMOS
-current sources are not the main path, and the capacitors were not kept. The
-row stays pending.
+electrodes, so the outputs sit about 245 mV apart. At tt the ten samples give
+35.9 to 39.8 dB against the 45 dB row (``signoff sim`` of the psrr bench, 10
+samples, schematic). A first AC run of the amplify configuration, with equal
+electrodes, gave 52 to 66 dB, and a transient of sample 1 with equal
+electrodes gave 54.8 dB; the loss was first put down to the output swing. A
+run of sample 1 without ripple fits 1.7 uV at 1 MHz against 146 uV with it, so
+the loss is a true response to the ripple and not the sine fit.
+
+AC runs of the corebed amplify copy at full scale (tt, no mismatch, VDDA with
+an AC source and the switch gates on VDDA) split the cause. With the output
+driven to +/-250 mV by the fixtures but equal electrodes the figure is 63.6 dB;
+with a 50 fF sensing cell it is 38.2 dB even with a balanced output. The path:
+VBP tracks VDDA only to -0.61 dB (93%) at 1 MHz (the bias alone tracks to
+90%), so the tail and PMOS source currents ripple, and the output common mode
+follows the supply at -10.8 dB. Through Cf this common mode reaches both
+summing nodes, and a common-mode voltage on the summing nodes reads as
+(C_els - C_elr)/Cf times that voltage, as the cell difference does. Candidate
+fixes, each an AC run of the same configuration:
+
+- VBP and VBPC from ideal sources that track VDDA: 59.5 dB (VBP alone 59.1 dB,
+  VBPC alone 38.4 dB), so VBP is the line to fix.
+- 2 pF and 4 pF of MIM from VBP to VDDA: 43.4 and 46.8 dB. The sample spread of
+  about +/-2 dB would leave some samples short at 4 pF, and pulling 4 pF by
+  0.5 V with the 1.4 uA bias branch would add about 1.4 us to the 1.05 us
+  start-up against its 2 us row.
+- VBP from its own diode-connected PMOS, fed 10 uA by an NMOS mirror of NB:
+  34.2 dB, worse, as NB itself carries the ripple.
+- CMFB capacitors four times larger: 40.3 dB.
+
+The row stays pending until the bias tracks VDDA at 1 MHz (a cascoded or
+supply-independent VBP generator).

@@ -79,3 +79,59 @@ fixes, each an AC run of the same configuration:
 
 The row stays pending until the bias tracks VDDA at 1 MHz (a cascoded or
 supply-independent VBP generator).
+
+Operating points that rest on leakage
+-------------------------------------
+
+The first whole ``signoff run`` lost 7 of 30 offset samples and 11 of 30 PSRR
+runs at tt, and the wake bench at slow_cold, to "Transient op failed,
+timestep too small": every channel deck began with a DC operating point of the
+powered-down channel, where the OTA's tail, folding, cascode and output nodes,
+the summing nodes, the T&H plates and several bias nodes are held only by
+leakage and by the 1 Tohm ``rshunt``. Gmin and source stepping then fail for
+some mismatch draws and the transient fallback ends in NaN. Runs of copies of
+the failing decks outside ``signoff`` showed that no single node is the cause:
+a 1 Gohm resistor on the OTA tail, or on the folding nodes, rescued the
+slow_cold wake deck, but not offset sample 1 at tt, and clamping the tail,
+cascode, booster and output nodes together still failed on samples 1, 10, 19
+and 22. Two changes were made:
+
+- The OTA folding nodes are clamped to VSSA in power-down (XMZ1, XMZ2). In
+  power-down they drift to VSSA anyway, so the clamps draw no current; they
+  give the nodes a defined level.
+- The channel decks (steps, wake, offset, psrr) include benches/powerdown.inc,
+  which holds nodes of the powered-down channel at 0 V while ngspice solves
+  the operating point, and frees them when the transient starts. A first list
+  of the floating nodes alone (T&H plates and outputs, OTA tail, cascode,
+  booster, output and summing nodes, seven bias nodes) rescued the failing
+  offset samples at tt, but the next CI run still lost 7 of the 10 PSRR
+  samples at slow_cold. The list is now every analog node that sits at 0 V in
+  power-down, taken from an operating point of a slow_cold PSRR deck with a
+  1 Gohm rshunt; the clamped and driven ones among them are held where they
+  are anyway. Samples 1, 3, 5, 8 and 10 at slow_cold then solve by gmin
+  stepping.
+
+A power-up start (supplies ramped from 0 V with ``uic``) was tried first and
+dropped: under ``uic`` the XSPICE dac_bridge that carries the sequencer's
+inverted PD_ANA ramped without limit (to 481 V at 40 ns), so the channel was
+not powered down before PD fell and the first conversion of the steps bench
+read -219.9 mV in place of about -248 mV.
+
+DC fixtures of the small-signal benches
+---------------------------------------
+
+The stability bench at fast_hot stopped with "loop gain is below unity at the
+lowest frequency", and the noise bench gave 0.289 fF at slow_cold, 85 C,
+against the 0.2 fF row. Both benches hold the nodes that only switches reach
+(CMFB capacitors, summing nodes, held plates) with DC fixtures, then 1 Tohm.
+An operating point of the fast_hot stability deck showed the CMFB capacitors
+0.16 V away from their fixtures and both outputs at the rail: the gate leakage
+of the CMFB-controlled sinks (about 150 pA per capacitor at 85 C) and of the
+input pair (about 90 pA per summing node) overruns 1 Tohm. A first try with
+1e12 H chokes as fixtures failed: the auto-zero copy's summing-node fixture
+was written against the wrong output (S_az ties XP to ON), and the chokes left
+the operating points to the transient fallback. The fixtures are now 10 Mohm
+on the CMFB capacitors and 100 Mohm on the summing nodes, from the right
+outputs, and hold their nodes within 1.5 mV and 9 mV at fast_hot. The noise
+is then 0.157 to 0.170 fF over the three corners, and the phase margins 70.9
+to 78.3 deg (differential) and 56.4 to 74.5 deg (common mode).

@@ -29,37 +29,48 @@ with a wake-up of a few microseconds.
 
 ## Results
 
-Every figure below is from the schematic, printed by `signoff sim
-signoff/chemcap.toml BENCH --corner tt` on the present cells. The slow_cold and
-fast_hot corners have not been run yet.
+Every figure below is from the schematic (no layout is drawn yet), printed by
+the whole `signoff run signoff/chemcap.toml` of `.ci/run` on a fresh clone,
+which ended SIGNOFF OPEN. The benches run at tt (1.2 V, 27 C), slow_cold (ss,
+1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the noise bench runs at 85 C at
+each corner.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| gain | 8.5 to 11.5 mV/fF | 9.76 mV/fF | tt | steps |
-| function_tt | at most 2.0 fF | 1.13 fF | tt | steps |
-| function | at most 0.5 fF | 0.272 fF | tt | steps |
-| power | at most 240 uW | 121.0 uW | tt | steps |
-| wakeup | at most 5 us | 4.375 us | tt | wake |
-| pd_current | at most 100 nA | 2.58 nA | tt | wake |
-| noise | at most 0.2 fF rms | 0.147 fF rms (estimate from .noise and kT/C) | tt, 85 C | noise |
-| stability_dm | at least 60 deg | 64.9 deg | tt | stability |
-| stability_cm | at least 45 deg | 64.2 deg | tt | stability |
-| startup | at most 2 us | 1.05 us | tt | startup |
-| psrr | at least 45 dB | 36.6 dB worst, missed (8 of 10 samples ran) | tt | psrr |
-| offset | +/-2.5 fF at 3 sigma | not run on the present cells | tt | offset |
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| gain | 8.5 to 11.5 mV/fF | 9.76 | 9.27 | 10.27 | steps |
+| function_tt | at most 2.0 fF | 1.13 | - | - | steps |
+| function | at most 0.5 fF | 0.273 | 0.253 | 0.294 | steps |
+| power | at most 240 uW | 121.0 | - | - | steps |
+| wakeup | at most 5 us | 4.375 | 4.375 | 4.375 | wake |
+| pd_current | at most 100 nA | 2.22 | 0.89 | 45.7 | wake |
+| noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.163 | 0.170 | 0.157 | noise |
+| stability_dm | at least 60 deg | 78.3 | 75.1 | 70.9 | stability |
+| stability_cm | at least 45 deg | 74.5 | 56.4 | 73.8 | stability |
+| startup | at most 2 us | 1.05 | 1.27 | 0.79 | startup |
+| offset, 30 samples, mean +/- 3 sigma | +/-2.5 fF | -1.63 to +1.21 | - | - | offset |
+| psrr, 10 samples a corner | at least 45 dB | 35.9 to 39.8, missed | 39.7 to 44.5, missed | 34.1 to 38.6, missed | psrr |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | - | - | logic |
+
+The PSRR row is missed and stands in `signoff/pending`, with its cause (VBP
+tracks VDDA to only 93% at 1 MHz) and the fixes tried; see
+`doc/design_notes.rst`. The model and flow rows are not built yet and stand
+there too.
 
 The steps bench at tt reads the staircase -25, -12.5, 0, +12.5, +25, -25 fF as
--247.9, -123.0, 0.0, +120.5, +238.7 and -248.3 mV. The block benches at tt give
-an OTA open-loop gain of 79.0 dB and 21.8 MHz of unity-gain bandwidth at
-90.5 uA (`ota_ol`), a T&H gain of 0.979 and 110 ns tracking settling
-(`tnh_tr`), and non-overlap gaps of at least 1.35 ns with 1.8 nA of phase
-generator leakage in power-down (`phasegen_tr`). Open rows stand in
-`signoff/pending`.
+-248.0, -123.0, 0.0, +120.5, +238.7 and -248.3 mV. The block benches, run with
+`signoff sim` outside the whole run, give at tt an OTA open-loop gain of
+79.0 dB and 21.8 MHz of unity-gain bandwidth at 90.5 uA, and over 30 mismatch
+samples an OTA input offset of 0.80 mV sigma (`ota_ol`); a T&H gain of 0.979
+and 110 ns tracking settling (`tnh_tr`); and non-overlap gaps of at least
+1.35 ns at tt. With the supplies crossed, `phasegen_tr` gives gaps of at least
+1.02 ns and 27.5 nA of phase generator leakage in power-down at fast_hot with
+VDDD at 1.08 V, and gaps of at least 2.09 ns at slow_cold with VDDD at 1.32 V.
 
-Bench CPU time at tt, one thread each, as a benchmark and not a gate: steps
-4 min 17 s, wake 2 min 39 s, a PSRR sample about 4 min, phasegen_tr 64 s,
-tnh_tr 48 s, stability 27 s, noise 5 s, startup 5 s. The whole CI run has not
-been timed yet.
+Benchmark figures, not gates: the whole `.ci/run` took 673 s on 8 cores, of
+which `signoff run` took 666 s. Wall time of each ngspice run inside it, one
+thread each under the 8-way load: steps 251 to 331 s, wake 115 to 135 s, an
+offset sample 49 to 64 s, a PSRR sample 49 to 80 s, stability 5 to 7 s, noise
+and startup 3 to 4 s.
 
 ## Setup and run
 

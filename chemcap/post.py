@@ -41,6 +41,11 @@ def falling_edges(time, signal, threshold):
     return time[1:][high[:-1] & ~high[1:]]
 
 
+def rising_edges(time, signal, threshold):
+    high = signal > threshold
+    return time[1:][~high[:-1] & high[1:]]
+
+
 def sample_instants(data, readings):
     """The sample edge (TRK falling) before each held reading."""
     time = measure.column(data, "time")
@@ -87,7 +92,7 @@ def wake(folder):
     time = measure.column(data, "time")
     pd = measure.column(data, "pd")
     threshold = logic_threshold(data)
-    rises = time[1:][(pd[:-1] <= threshold) & (pd[1:] > threshold)]
+    rises = rising_edges(time, pd, threshold)
     falls = falling_edges(time, pd, threshold)
     if len(rises) != 1:
         raise MeasureError(f"the wake deck must raise PD once while running, not {len(rises)} times")

@@ -15,11 +15,11 @@ Rnin nin 0 1k
 
 * auto-zero: S_az closed, set A inserted, T&H holding
 X1 vdda xp1 xn1 xp1 xn1 cmc1 cmc1 op1 on1
-+ hi lo hi lo lo hi  hi lo lo hi lo hi hi lo  lo hi lo hi hi lo corebed az=1
++ hi lo hi lo lo hi  hi lo lo hi hi lo  lo hi lo hi hi lo corebed az=1
 
 * amplify: feedback capacitors in the loop, set B inserted, T&H tracking
 X2 vdda xp2 xn2 xp2 xn2 cmc2 cmc2 op2 on2
-+ lo hi lo hi hi lo  lo hi hi lo hi lo lo hi  hi lo hi lo lo hi corebed az=0
++ lo hi lo hi hi lo  lo hi hi lo lo hi  hi lo hi lo lo hi corebed az=0
 
 * Charge that S_az freezes on the summing nodes, over C_X: the node voltage less the
 * bottom-plate voltages of C_b and Cf in proportion (250 and 60 of 350 fF). Noise on the

@@ -46,7 +46,7 @@ Xadcn OUTN adcload
 * common-mode loop at the CMFB control node (CMCO forward, CMCR return); the
 * deck places its probes across those pairs. AZ = 1 for the auto-zero copy
 * (S_az closed), 0 for the amplify copy.
-.subckt corebed VDDA XP XN XPO XNO CMCO CMCR OP ON P1 P1B P1D P1DB P2 P2B SA SAB RA RAB SB SBB RB RBB TB TBB TI TIB TH THB az=0
+.subckt corebed VDDA XP XN XPO XNO CMCO CMCR OP ON P1 P1B P1D P1DB P2 P2B SA RA SB SBB RB RBB TB TBB TI TIB TH THB az=0
 Xbias VDDA 0 0 VBP VBPC VBN VBNC VCMB bias
 Xreferences VPRE VICM VOCM VBH references
 Xsense ELS CELLS electrode
@@ -54,8 +54,7 @@ Xreference ELR CELLR electrode
 Csense CELLS 0 25f
 Creference CELLR 0 25f
 Xswnet VDDA 0 ELS ELR XP XN OP ON VPRE VICM VOCM VBH P1 P1B P1D P1DB P2 P2B swnet
-Xcore VDDA 0 XPO XNO OP ON VBP VBPC VBN VBNC CMCO 0 ota_core
-Xcmfb VDDA 0 OP ON CMCR VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB 0 VDDA ota_cmfb
+Xota VDDA 0 XPO XNO OP ON CMCR CMCO VBP VBPC VBN VBNC VCMB VICM VOCM SA RA SB SBB RB RBB 0 0 ota
 Xtnh VDDA 0 OP ON OUTP OUTN VOCM TB TBB TI TIB TH THB tnh
 Xadcp OUTP adcload
 Xadcn OUTN adcload
@@ -76,14 +75,14 @@ Cwon ON 0 20f
 * switches of the other set agree with this); each summing node sits VOCM - VICM
 * below the opposite output in amplify, and at the opposite output in auto-zero,
 * where S_az also ties it.
-Rfa1 Xcmfb.cap ca1 10meg noisy=0
-Bfa1 ca1 0 v = v(Xcmfb.aop) - v(VICM) + v(VCMB)
-Rfa2 Xcmfb.can ca2 10meg noisy=0
-Bfa2 ca2 0 v = v(Xcmfb.aon) - v(VICM) + v(VCMB)
-Rfb1 Xcmfb.cbp cb1 10meg noisy=0
-Bfb1 cb1 0 v = v(Xcmfb.bop) - v(VOCM) + v(VCMB)
-Rfb2 Xcmfb.cbn cb2 10meg noisy=0
-Bfb2 cb2 0 v = v(Xcmfb.bon) - v(VOCM) + v(VCMB)
+Rfa1 Xota.Xcmfb.cap ca1 10meg noisy=0
+Bfa1 ca1 0 v = v(Xota.Xcmfb.aop) - v(VICM) + v(VCMB)
+Rfa2 Xota.Xcmfb.can ca2 10meg noisy=0
+Bfa2 ca2 0 v = v(Xota.Xcmfb.aon) - v(VICM) + v(VCMB)
+Rfb1 Xota.Xcmfb.cbp cb1 10meg noisy=0
+Bfb1 cb1 0 v = v(Xota.Xcmfb.bop) - v(VOCM) + v(VCMB)
+Rfb2 Xota.Xcmfb.cbn cb2 10meg noisy=0
+Bfb2 cb2 0 v = v(Xota.Xcmfb.bon) - v(VOCM) + v(VCMB)
 Rfx1 XP fx1 100meg noisy=0
 Bfx1 fx1 0 v = v(ON) - (1 - {az})*(v(VOCM) - v(VICM))
 Rfx2 XN fx2 100meg noisy=0

@@ -14,7 +14,7 @@
 .ic v(xbed.xdut.xota.xcore.fp)=0 v(xbed.xdut.xota.xcore.gn)=0 v(xbed.xdut.xota.xcore.gp)=0 v(xbed.xdut.xota.xcore.pn)=0
 .ic v(xbed.xdut.xota.xcore.pp)=0 v(xbed.xdut.xota.xcore.ts)=0 v(xbed.xdut.xp)=0
 * CMFB control node and inserted capacitor plates, tied to VCMB
-.ic v(xbed.xdut.xota.cmc)=0 v(xbed.xdut.xota.xcmfb.can)=0 v(xbed.xdut.xota.xcmfb.cap)=0 v(xbed.xdut.xota.xcmfb.cbn)=0
+.ic v(xbed.xdut.cmc)=0 v(xbed.xdut.xota.xcmfb.can)=0 v(xbed.xdut.xota.xcmfb.cap)=0 v(xbed.xdut.xota.xcmfb.cbn)=0
 .ic v(xbed.xdut.xota.xcmfb.cbp)=0
 * bias lines clamped to VSSA and bias inner nodes
 .ic v(xbed.xdut.vbn)=0 v(xbed.xdut.vbnc)=0 v(xbed.xdut.vcmb)=0 v(xbed.xdut.xbias.core)=0

@@ -14,11 +14,11 @@ VLO lo 0 0
 
 * auto-zero: S_az closed, set A inserted, T&H holding
 X1 vdda xp1 xn1 xpo1 xno1 cmco1 cmcr1 op1 on1
-+ hi lo hi lo lo hi  hi lo lo hi lo hi hi lo  lo hi lo hi hi lo corebed az=1
++ hi lo hi lo lo hi  hi lo lo hi hi lo  lo hi lo hi hi lo corebed az=1
 
 * amplify: feedback capacitors in the loop, set B inserted, T&H tracking
 X2 vdda xp2 xn2 xpo2 xno2 cmco2 cmcr2 op2 on2
-+ lo hi lo hi hi lo  lo hi hi lo hi lo lo hi  hi lo hi lo lo hi corebed az=0
++ lo hi lo hi hi lo  lo hi hi lo lo hi  hi lo hi lo lo hi corebed az=0
 
 Vdp1 xpo1 xp1 dc 0 ac {dmv}
 Idp1 0 xpo1 dc 0 ac {dmi}

@@ -19,8 +19,8 @@ VLO lo 0 0
 VDDR vddr 0 pwl(0 0 1u {vdd})
 VPDR pdr 0 0
 XBR vddr 0 pdr vbpr vbpcr vbnr vbncr vcmbr bias
-XOR vddr 0 xpr xnr opr onr vbpr vbpcr vbnr vbncr vcmbr vicm vocm
-+ lo vddr vddr lo lo vddr vddr lo vddr lo pdr ota
+XOR vddr 0 xpr xnr opr onr cmcr cmcr vbpr vbpcr vbnr vbncr vcmbr vicm vocm
++ lo vddr lo vddr vddr lo vddr pdr ota
 XSR1 onr vddr xpr 0 sg13_lv_nmos w=2u l=0.13u
 XSR2 onr lo xpr vddr sg13_lv_pmos w=2u l=0.13u
 XSR3 opr vddr xnr 0 sg13_lv_nmos w=2u l=0.13u
@@ -36,8 +36,8 @@ VDDPO vddpo vddp 0
 VPDS pds 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 RPD pds pdp 1k
 XBP vddp 0 pdp vbpp vbpcp vbnp vbncp vcmbp bias
-XOP vddpo 0 xpp xnp opp onp vbpp vbpcp vbnp vbncp vcmbp vicm vocm
-+ lo vddp vddp lo lo vddp vddp lo vddp lo pdp ota
+XOP vddpo 0 xpp xnp opp onp cmcp cmcp vbpp vbpcp vbnp vbncp vcmbp vicm vocm
++ lo vddp lo vddp vddp lo vddp pdp ota
 XSP1 onp vddp xpp 0 sg13_lv_nmos w=2u l=0.13u
 XSP2 onp lo xpp vddp sg13_lv_pmos w=2u l=0.13u
 XSP3 opp vddp xnp 0 sg13_lv_nmos w=2u l=0.13u

@@ -2,13 +2,16 @@
 .subckt ota_core VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMC PD
 
 * tail
-* 44 source fingers, about 60 uA at tt
-XMT TS VBP VDDA VDDA sg13_lv_pmos w=44u l=1u ng=44
+* 44 source units at 2u/2u, about 60 uA at tt; L = 2 um for output resistance
+* against supply ripple, and its gate adds about 1.5 pF from VBP to VDDA
+XMT TS VBP VDDA VDDA sg13_lv_pmos w=88u l=2u ng=44
 
 * input pair
-* large and near weak inversion for offset and gm, bulk to the common source for headroom
-XM1 FN XP TS TS sg13_lv_pmos w=80u l=0.5u ng=8
-XM2 FP XN TS TS sg13_lv_pmos w=80u l=0.5u ng=8
+* near weak inversion, bulk to the common source for headroom. 48/0.5 um keeps the gate
+* at about 0.17 pF of the summing-node capacitance, which sets the sampled kT/C, and the
+* offset within its budget.
+XM1 FN XP TS TS sg13_lv_pmos w=48u l=0.5u ng=8
+XM2 FP XN TS TS sg13_lv_pmos w=48u l=0.5u ng=8
 
 * PMOS sources and cascodes
 * 10 source fingers each, about 14 uA
@@ -56,17 +59,19 @@ XCL2 ON VSSA cap_cmim w=25.82u l=25.82u
 
 .ends ota_core
 
-.subckt ota_cmfb VDDA VSSA OP ON CMC VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB TIE TIEB
+.subckt ota_cmfb VDDA VSSA OP ON CMC VCMB VICM VOCM SA RA SB SBB RB RBB TIE
 
 * CMFB set A, VICM
 * 400 fF pairs keep the control-node charge sharing and the sink gate leakage at fast_hot small.
-* Top plates on the control node. Minimum NMOS switches where the voltage stays below 0.5 V.
+* Top plates on the control node. NMOS switches where the voltage stays below 0.5 V,
+* minimum size on the reference side; on the control node 2 um wide, so their 4 kohm
+* at slow_cold puts no pole near the CM crossover.
 XCA1 CAP AOP cap_cmim w=16.33u l=16.33u
 XCA2 CAN AON cap_cmim w=16.33u l=16.33u
 XSA1 AOP SA OP VSSA sg13_lv_nmos w=0.3u l=0.13u
 XSA2 AON SA ON VSSA sg13_lv_nmos w=0.3u l=0.13u
-XSA3 CAP SA CMC VSSA sg13_lv_nmos w=0.3u l=0.13u
-XSA4 CAN SA CMC VSSA sg13_lv_nmos w=0.3u l=0.13u
+XSA3 CAP SA CMC VSSA sg13_lv_nmos w=2u l=0.13u
+XSA4 CAN SA CMC VSSA sg13_lv_nmos w=2u l=0.13u
 XRA1 AOP RA VICM VSSA sg13_lv_nmos w=0.3u l=0.13u
 XRA2 AON RA VICM VSSA sg13_lv_nmos w=0.3u l=0.13u
 XRA3 CAP RA VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
@@ -80,8 +85,8 @@ XSB1 BOP SB OP VSSA sg13_lv_nmos w=0.3u l=0.13u
 XSB2 BOP SBB OP VDDA sg13_lv_pmos w=0.6u l=0.13u
 XSB3 BON SB ON VSSA sg13_lv_nmos w=0.3u l=0.13u
 XSB4 BON SBB ON VDDA sg13_lv_pmos w=0.6u l=0.13u
-XSB5 CBP SB CMC VSSA sg13_lv_nmos w=0.3u l=0.13u
-XSB6 CBN SB CMC VSSA sg13_lv_nmos w=0.3u l=0.13u
+XSB5 CBP SB CMC VSSA sg13_lv_nmos w=2u l=0.13u
+XSB6 CBN SB CMC VSSA sg13_lv_nmos w=2u l=0.13u
 XRB1 BOP RB VOCM VSSA sg13_lv_nmos w=0.3u l=0.13u
 XRB2 BOP RBB VOCM VDDA sg13_lv_pmos w=0.6u l=0.13u
 XRB3 BON RB VOCM VSSA sg13_lv_nmos w=0.3u l=0.13u
@@ -90,10 +95,12 @@ XRB5 CBP RB VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
 XRB6 CBN RB VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
 
 * control node tie
-XTIE CMC TIE VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
+XTIE CMC TIE VCMB VSSA sg13_lv_nmos w=2u l=0.13u
 .ends ota_cmfb
 
-.subckt ota VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB TIE TIEB PD
-Xcore VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMC PD ota_core
-Xcmfb VDDA VSSA OP ON CMC VCMB VICM VOCM SA SAB RA RAB SB SBB RB RBB TIE TIEB ota_cmfb
+* CMC (CMFB output) and CMG (sink gates) are joined one level up, so that a bench can
+* open the common-mode loop at the cell's pins.
+.subckt ota VDDA VSSA XP XN OP ON CMC CMG VBP VBPC VBN VBNC VCMB VICM VOCM SA RA SB SBB RB RBB TIE PD
+Xcore VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMG PD ota_core
+Xcmfb VDDA VSSA OP ON CMC VCMB VICM VOCM SA RA SB SBB RB RBB TIE ota_cmfb
 .ends ota

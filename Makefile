@@ -17,7 +17,7 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench test sim clean
+TARGETS = rtl logic-bench test sim layout layout-png clean
 
 .DEFAULT_GOAL := rtl
 .DELETE_ON_ERROR:
@@ -81,6 +81,27 @@ sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 	@for log in $(BUILD)/signoff/chemcap.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)*/post.log; do \
 		if [ -f "$$log" ]; then cat "$$log"; fi; done
+
+# OTA layout
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS = $(BUILD)/layout/ota.gds
+LAYOUT_PNG = doc/ota_layout.png
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "make: $(MAGIC) not found, Magic is needed" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) not found, set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(BUILD)/layout
+	@rm -f $(LAYOUT_GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > $(BUILD)/layout.log 2>&1 < /dev/null || { cat $(BUILD)/layout.log >&2; exit 1; }
+	@test -s $(LAYOUT_GDS) || { cat $(BUILD)/layout.log >&2; echo "make: Magic wrote no $(LAYOUT_GDS)" >&2; exit 1; }
+
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_KLAYOUT) layout/ota_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+
+$(LAYOUT_GDS):
+	@$(MAKE) --no-print-directory layout
 
 clean:
 	rm -rf $(BUILD)

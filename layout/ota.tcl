@@ -225,7 +225,8 @@ place XMTa sg13_lv_pmos [expr {-$tail_x}] $r1_bottom $tail_l $tail_nf [list w $t
 place XMTb sg13_lv_pmos $tail_x $r1_bottom $tail_l $tail_nf [list w $tail_w conn_gates 1]
 set r1_tie [expr {$r1_bottom - $tie_gap}]
 set y [expr {$r1_tie - 0.5 - $tie_gap}]
-set y [channel ch1 $y {VDDA TS} {TS XP XN}]
+# XP and XN sit between two TS tracks, so each input has the same neighbours
+set y [channel ch1 $y {VDDA TS} {TS XP XN TSb}]
 
 # R2, R3 input pair: ABBA over BAAB, dummy fingers at the ends
 set pair_nf [expr {4 * $pair_units / 2 + 2}]
@@ -240,7 +241,7 @@ set r2_bottom [expr {$y - $pair_height}]
 place XM12u sg13_lv_pmos 0 $r2_bottom $pair_l $pair_nf [list w $pair_w conn_gates 0]
 set r2_tie [expr {$r2_bottom - $tie_gap}]
 set y [expr {$r2_tie - 0.5 - $tie_gap}]
-set y [channel ch2 $y {TS FN FP} {TS XP XN}]
+set y [channel ch2 $y {TS FN FP} {TS XP XN TSb}]
 
 set y [expr {$y - $row_gap}]
 set r3_top $y
@@ -529,8 +530,8 @@ lane VDDA [lane_x left 5] {ch1:u:VDDA ch4:u:VDDA ch8:u:VDDA} [list $top_edge]
 
 # TS on both sides of the pair, and the inputs beside them up to the top edge
 set pair_lane [expr {$pair_half + 1.2}]
-lane TS [expr {-$pair_lane - 1.0}] {ch1:u:TS ch1:l:TS ch2:u:TS ch2:l:TS ch3:u:TS}
-lane TS [expr {$pair_lane + 1.0}] {ch1:u:TS ch1:l:TS ch2:u:TS ch2:l:TS ch3:u:TS}
+lane TS [expr {-$pair_lane - 1.0}] {ch1:u:TS ch1:l:TS ch1:l:TSb ch2:u:TS ch2:l:TS ch2:l:TSb ch3:u:TS}
+lane TS [expr {$pair_lane + 1.0}] {ch1:u:TS ch1:l:TS ch1:l:TSb ch2:u:TS ch2:l:TS ch2:l:TSb ch3:u:TS}
 lane XP [expr {-$pair_lane}] {ch1:l:XP ch2:l:XP} [list $top_edge]
 lane XN $pair_lane {ch1:l:XN ch2:l:XN} [list $top_edge]
 
@@ -639,6 +640,17 @@ via via4 [lane_x right 5] $vssa_pin_y
 lane VSSA [lane_x right 5] {ch5:u:VSSA ch6:u:VSSA ch7:u:VSSA ch8:u:VSSA} [list [expr {$vssa_pin_y - 1.0}]]
 
 draw_tracks
+
+# VDDA shield under VBP, which is high impedance and runs the height of the
+# PMOS rows: Metal2 under its lane, Metal1 under its two tracks
+set shield_x [lane_x left 4]
+rect m2 [expr {$shield_x - 0.3}] [expr {$track_y(ch3:l:VBP) - 0.3}] [expr {$shield_x + 0.3}] [expr {$track_y(ch0:l:VBP) + 0.3}]
+via via2 $shield_x $track_y(ch1:u:VDDA)
+foreach key {ch0:l:VBP ch3:l:VBP} {
+    set y $track_y($key)
+    rect m1 [expr {$shield_x - 0.3}] [expr {$y - 0.3}] [expr {[tcl::mathfunc::max {*}$track_x($key)] + 0.2}] [expr {$y + 0.3}]
+    via via1 $shield_x $y
+}
 
 # Pins, in the order of the subcircuit
 set left_pin_x [expr {[lane_x left 5]}]

@@ -93,7 +93,9 @@ proc device_bottom {name} { global dev; lassign $dev($name) x oy l nf llx lly ur
 
 # Channels of horizontal Metal3 tracks between rows. Group u takes the
 # source and drain branches of the row above, group l the gate stubs of
-# the row below, so Metal2 branches from both sides never meet.
+# the row below, so Metal2 branches from both sides never meet. The
+# orders are mirrored (GN ON FN | FP OP GP), with a supply or TS track
+# between the two folding nodes.
 array set track_y {}
 array set track_x {}
 proc channel {ch ytop upper lower} {
@@ -241,7 +243,7 @@ set r2_bottom [expr {$y - $pair_height}]
 place XM12u sg13_lv_pmos 0 $r2_bottom $pair_l $pair_nf [list w $pair_w conn_gates 0]
 set r2_tie [expr {$r2_bottom - $tie_gap}]
 set y [expr {$r2_tie - 0.5 - $tie_gap}]
-set y [channel ch2 $y {TS FN FP} {TS XP XN TSb}]
+set y [channel ch2 $y {FN TS FP} {TS XP XN TSb}]
 
 set y [expr {$y - $row_gap}]
 set r3_top $y
@@ -249,7 +251,7 @@ set r3_bottom [expr {$y - $pair_height}]
 place XM12l sg13_lv_pmos 0 $r3_bottom $pair_l $pair_nf [list w $pair_w conn_gates 0]
 set r3_tie [expr {$r3_bottom - $tie_gap}]
 set y [expr {$r3_tie - 0.5 - $tie_gap}]
-set y [channel ch3 $y {TS FN FP} {VBP VBPC}]
+set y [channel ch3 $y {FN TS FP} {VBP VBPC}]
 
 # R4 PMOS sources, booster loads and cascodes
 set y [expr {$y - $row_gap}]
@@ -274,7 +276,7 @@ place XMBL1 sg13_lv_pmos [expr {-$booster_load_x}] $r4_bottom $booster_load_l 1 
 place XMBL2 sg13_lv_pmos $booster_load_x $r4_bottom $booster_load_l 1 [list w $booster_load_w]
 set r4_tie [expr {$r4_bottom - $tie_gap}]
 set y [expr {$r4_tie - 0.5 - $tie_gap}]
-set y [channel ch4 $y {VDDA PN PP ON OP GN GP} {GN GP FN FP PD}]
+set y [channel ch4 $y {GN ON PN VDDA PP OP GP} {GN GP FN FP PD}]
 
 # R5 NMOS cascodes (ABBAABBA), boosters and clamps
 set y [expr {$y - $row_gap - 1.2}]
@@ -307,7 +309,7 @@ place XMZ1 sg13_lv_nmos [expr {-$clamp_x}] $r5_bottom $clamp_l 1 [list w $clamp_
 place XMZ2 sg13_lv_nmos $clamp_x $r5_bottom $clamp_l 1 [list w $clamp_w]
 set r5_tie [expr {$r5_bottom - $tie_gap}]
 set y [expr {$r5_tie - 0.5 - $tie_gap}]
-set y [channel ch5 $y {VSSA FN FP ON OP GN GP} {VBN CMG}]
+set y [channel ch5 $y {GN ON FN VSSA FP OP GP} {VBN CMG}]
 
 # R6, R7 sinks: each side has one VBN and three CMG devices, crossed over two rows
 set sink_cell [device_cell sg13_lv_nmos [list w $sink_w l $sink_l nf $sink_nf botc 0 conn_gates 1]]
@@ -323,7 +325,7 @@ foreach name {XMS1 XMS6 XMS7 XMS2} {
 }
 set r6_tie [expr {$r6_bottom - $tie_gap}]
 set y [expr {$r6_tie - 0.5 - $tie_gap}]
-set y [channel ch6 $y {VSSA FN FP} {VBN CMG}]
+set y [channel ch6 $y {FN VSSA FP} {VBN CMG}]
 
 set y [expr {$y - $row_gap}]
 set r7_top $y
@@ -335,7 +337,7 @@ foreach name {XMS5 XMS3 XMS4 XMS8} {
 }
 set r7_tie [expr {$r7_bottom - $tie_gap}]
 set y [expr {$r7_tie - 0.5 - $tie_gap}]
-set y [channel ch7 $y {VSSA FN FP} {SA RA SB SBB RB RBB TIE}]
+set y [channel ch7 $y {FN VSSA FP} {SA RA SB SBB RB RBB TIE}]
 
 # R8 CMFB switches: PMOS in the middle on their own well, set P nets to the
 # left and set N nets to the right

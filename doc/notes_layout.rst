@@ -106,7 +106,7 @@ extracted OTA, against 18.3 MHz and 81.8 deg on the schematic
 The extraction gives 755 fF of wiring in all (``ota.wiring_fF``). No
 capacitance is reported between XP or XN and OP or ON. XP and XN carry
 14.6 fF and 14.4 fF, mostly to TS, and 2.3 fF to each other. VBP carries
-77 fF, 60 fF of it to VDDA.
+96 fF, 60 fF of it to VDDA and 17 fF to the substrate.
 
 Extraction changed the folding nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -120,6 +120,36 @@ mirrored the track orders and put VSSA or TS between FN and FP. The coupling
 between them is gone, FN and FP now see 14 fF to their own outputs, and the
 margin came back to 81.5 deg (common mode 79.9 deg, against 80.6 deg on the
 schematic).
+
+Channel benches with the drawn OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs use a copy of ``signoff/chemcap.toml`` with a ``[[cell]]`` entry
+that gives ``ota`` its layout, at tt with no mismatch unless stated. The
+other blocks stay schematic.
+
+============================== ============ ==============
+Figure                         Schematic    Extracted OTA
+============================== ============ ==============
+stability pm_dm_deg            84.6         81.5
+stability pm_cm_deg            80.6         79.9
+noise noise_ff_rms (85 C)      0.1645       0.1643
+============================== ============ ==============
+
+The extracted netlist is flat, so the inner nets are named ``xcore_fn``,
+``xcmfb_cap`` and so on. signoff rewrites the fixtures of
+``benches/parts.inc`` to those names (``Xota.Xcmfb_cap``), and they keep
+working. It does not rewrite the ``.ic`` lines of ``benches/powerdown.inc``,
+which name ``xbed.xdut.xota.xcore.fn`` and ten other OTA nets. ngspice
+ignores them with a warning, and signoff voids every such run, so the
+offset, steps, wake and PSRR benches give no figure with the drawn OTA yet.
+Run by hand on the two voided offset runs (``--samples 2``), the post gives
+0.28 and 0.61 fF, against -0.21 and 0.84 fF on the schematic. The samples
+cannot be compared one by one, because the extracted OTA has one device per
+finger, each with its own mismatch draw.
+
+``benches/parts.inc`` still adds its 20 fF wire estimates to OP and ON, on
+top of the extracted wiring.
 
 Failures met while drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

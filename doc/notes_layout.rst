@@ -141,8 +141,9 @@ The extracted netlist is flat, so the inner nets are named ``xcore_fn``,
 ``benches/parts.inc`` to those names (``Xota.Xcmfb_cap``), and they keep
 working. It does not rewrite the ``.ic`` lines of ``benches/powerdown.inc``,
 which name ``xbed.xdut.xota.xcore.fn`` and ten other OTA nets. ngspice
-ignores them with a warning, and signoff voids every such run, so the
-offset, steps, wake and PSRR benches give no figure with the drawn OTA yet.
+ignores them with a warning, and signoff voids every such run. The offset
+bench gave no figure with the drawn OTA for that reason. The steps, wake and
+PSRR benches include the same file and were not run.
 Run by hand on the two voided offset runs (``--samples 2``), the post gives
 0.28 and 0.61 fF, against -0.21 and 0.84 fF on the schematic. The samples
 cannot be compared one by one, because the extracted OTA has one device per

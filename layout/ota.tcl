@@ -45,10 +45,18 @@ units microns
 
 # Device cells
 # Generated cells are cached by parameters, so equal devices share one cell.
+# Transistors get their gate contacts on top only, moved away from the
+# channel: at the kit's default spacing the gate contact's Metal1 and Metal2
+# sit under 0.18 um from the source and drain strips, which the KLayout deck
+# flags (M1.b, M2.b, V1.b).
 array set made {}
 proc device_cell {type params} {
     global made
-    set key "$type $params"
+    if {$type ne "cap_cmim"} {
+        dict set params botc 0
+        dict set params gate_to_polycont 0.45
+    }
+    set key "$type [lsort -stride 2 $params]"
     if {![info exists made($key)]} {
         set name [magic::gencell_makecell sg13g2::$type {*}$params]
         load $name
@@ -64,10 +72,7 @@ proc device_cell {type params} {
 array set dev {}
 proc place {name type x y l nf params} {
     global dev
-    # Poly contacts moved away from the channel: at the kit's default the gate
-    # contact's Metal1 and Metal2 sit under 0.18 um from the source and drain
-    # strips, which the KLayout deck flags (M1.b, M2.b, V1.b).
-    lassign [device_cell $type [concat [list l $l nf $nf botc 0 gate_to_polycont 0.45] $params]] cell bbox
+    lassign [device_cell $type [concat [list l $l nf $nf] $params]] cell bbox
     lassign $bbox llx lly urx ury
     set oy [expr {$y - $lly}]
     box 0 0 0 0
@@ -170,7 +175,6 @@ proc tie {kind x1 x2 ytop ch net x_join} {
 }
 
 # Vertical Metal4 lane joining tracks of one net; extra y values stretch it
-array set lane_keys {}
 proc lane {net x keys {extra {}}} {
     global track_y lane_width
     set ys $extra
@@ -218,9 +222,10 @@ set y [channel ch0 $y {} {VBP}]
 
 # R1 tail
 set y [expr {$y - $row_gap}]
-set tail_half [expr {[lindex [lindex [device_cell sg13_lv_pmos [list w $tail_w l $tail_l nf $tail_nf botc 0 conn_gates 1]] 1] 2]}]
+set tail_cell [device_cell sg13_lv_pmos [list w $tail_w l $tail_l nf $tail_nf conn_gates 1]]
+set tail_half [lindex [lindex $tail_cell 1] 2]
 set r1_top $y
-set r1_height [expr {[lindex [lindex [device_cell sg13_lv_pmos [list w $tail_w l $tail_l nf $tail_nf botc 0 conn_gates 1]] 1] 3] - [lindex [lindex [device_cell sg13_lv_pmos [list w $tail_w l $tail_l nf $tail_nf botc 0 conn_gates 1]] 1] 1]}]
+set r1_height [expr {[lindex [lindex $tail_cell 1] 3] - [lindex [lindex $tail_cell 1] 1]}]
 set r1_bottom [expr {$y - $r1_height}]
 set tail_x [expr {$tail_half + 0.5}]
 place XMTa sg13_lv_pmos [expr {-$tail_x}] $r1_bottom $tail_l $tail_nf [list w $tail_w conn_gates 1]
@@ -232,7 +237,7 @@ set y [channel ch1 $y {VDDA TS} {TS XP XN TSb}]
 
 # R2, R3 input pair: ABBA over BAAB, dummy fingers at the ends
 set pair_nf [expr {4 * $pair_units / 2 + 2}]
-set pair_params [list w $pair_w l $pair_l nf $pair_nf botc 0 conn_gates 0]
+set pair_params [list w $pair_w l $pair_l nf $pair_nf conn_gates 0]
 set pair_cell [device_cell sg13_lv_pmos $pair_params]
 set pair_height [expr {[lindex [lindex $pair_cell 1] 3] - [lindex [lindex $pair_cell 1] 1]}]
 set pair_half [lindex [lindex $pair_cell 1] 2]
@@ -255,9 +260,9 @@ set y [channel ch3 $y {FN TS FP} {VBP VBPC}]
 
 # R4 PMOS sources, booster loads and cascodes
 set y [expr {$y - $row_gap}]
-set source_cell [device_cell sg13_lv_pmos [list w $source_w l $source_l nf $source_nf botc 0 conn_gates 1]]
-set cascode_p_cell [device_cell sg13_lv_pmos [list w $cascode_p_w l $cascode_p_l nf $cascode_p_nf botc 0 conn_gates 1]]
-set booster_load_cell [device_cell sg13_lv_pmos [list w $booster_load_w l $booster_load_l nf 1 botc 0]]
+set source_cell [device_cell sg13_lv_pmos [list w $source_w l $source_l nf $source_nf conn_gates 1]]
+set cascode_p_cell [device_cell sg13_lv_pmos [list w $cascode_p_w l $cascode_p_l nf $cascode_p_nf conn_gates 1]]
+set booster_load_cell [device_cell sg13_lv_pmos [list w $booster_load_w l $booster_load_l nf 1]]
 set r4_height 0
 foreach c [list $source_cell $cascode_p_cell $booster_load_cell] {
     set r4_height [expr {max($r4_height, [lindex [lindex $c 1] 3] - [lindex [lindex $c 1] 1])}]
@@ -280,9 +285,9 @@ set y [channel ch4 $y {GN ON PN VDDA PP OP GP} {GN GP FN FP PD}]
 
 # R5 NMOS cascodes (ABBAABBA), boosters and clamps
 set y [expr {$y - $row_gap - 1.2}]
-set cascode_n_cell [device_cell sg13_lv_nmos [list w $cascode_n_w l $cascode_n_l nf 2 botc 0 conn_gates 1]]
-set booster_cell [device_cell sg13_lv_nmos [list w $booster_w l $booster_l nf 1 botc 0]]
-set clamp_cell [device_cell sg13_lv_nmos [list w $clamp_w l $clamp_l nf 1 botc 0]]
+set cascode_n_cell [device_cell sg13_lv_nmos [list w $cascode_n_w l $cascode_n_l nf 2 conn_gates 1]]
+set booster_cell [device_cell sg13_lv_nmos [list w $booster_w l $booster_l nf 1]]
+set clamp_cell [device_cell sg13_lv_nmos [list w $clamp_w l $clamp_l nf 1]]
 set r5_height 0
 foreach c [list $cascode_n_cell $booster_cell $clamp_cell] {
     set r5_height [expr {max($r5_height, [lindex [lindex $c 1] 3] - [lindex [lindex $c 1] 1])}]
@@ -312,7 +317,7 @@ set y [expr {$r5_tie - 0.5 - $tie_gap}]
 set y [channel ch5 $y {GN ON FN VSSA FP OP GP} {VBN CMG}]
 
 # R6, R7 sinks: each side has one VBN and three CMG devices, crossed over two rows
-set sink_cell [device_cell sg13_lv_nmos [list w $sink_w l $sink_l nf $sink_nf botc 0 conn_gates 1]]
+set sink_cell [device_cell sg13_lv_nmos [list w $sink_w l $sink_l nf $sink_nf conn_gates 1]]
 set sink_height [expr {[lindex [lindex $sink_cell 1] 3] - [lindex [lindex $sink_cell 1] 1]}]
 set sink_pitch [expr {2 * [lindex [lindex $sink_cell 1] 2] + 0.6}]
 set y [expr {$y - $row_gap}]
@@ -370,9 +375,9 @@ set switches_right {
     XRA4 RA VCMB CAN
 }
 set wide_switches {XSA3 XSA4 XSB5 XSB6 XTIE}
-set switch_p_cell [device_cell sg13_lv_pmos [list w $switch_p_w l $switch_l nf 1 botc 0]]
-set switch_wide_cell [device_cell sg13_lv_nmos [list w $switch_wide_w l $switch_l nf 1 botc 0]]
-set switch_cell [device_cell sg13_lv_nmos [list w $switch_w l $switch_l nf 1 botc 0]]
+set switch_p_cell [device_cell sg13_lv_pmos [list w $switch_p_w l $switch_l nf 1]]
+set switch_wide_cell [device_cell sg13_lv_nmos [list w $switch_wide_w l $switch_l nf 1]]
+set switch_cell [device_cell sg13_lv_nmos [list w $switch_w l $switch_l nf 1]]
 set r8_height 0
 foreach c [list $switch_p_cell $switch_wide_cell $switch_cell] {
     set r8_height [expr {max($r8_height, [lindex [lindex $c 1] 3] - [lindex [lindex $c 1] 1])}]
@@ -546,7 +551,6 @@ proc place_cap {name x y size} {
     identify $name
 }
 set cap_half [expr {$cmfb_cap / 2.0 + 0.6}]
-set plate_half [expr {$cmfb_cap / 2.0 - 0.2}]
 set land_y [expr {$ch8_bottom - 3.0}]
 set array_top [expr {$ch8_bottom - 6.0}]
 proc cap_x {c} { global cap_pitch; return [expr {($c - 1.5) * $cap_pitch}] }
@@ -655,7 +659,6 @@ foreach key {ch0:l:VBP ch3:l:VBP} {
 }
 
 # Pins, in the order of the subcircuit
-set left_pin_x [expr {[lane_x left 5]}]
 pin VDDA m4 [lane_x left 5] $top_edge
 pin VSSA m4 [lane_x right 5] [expr {$vssa_pin_y - 1.0}]
 pin XP m4 [expr {-$pair_lane}] $top_edge

@@ -7,7 +7,7 @@ paints the wires between them. ``make layout`` writes
 ``build/layout/ota.gds`` and ``make layout-png`` draws
 ``doc/ota_layout.png`` from it. Device sizes sit in variables at the top of
 the script, so a new tail or input pair only needs a re-run. The cell is
-122.6 x 217.8 um (26,696 um2, ``ota.area_um2`` of the sign-off run).
+122.6 x 219.7 um (26,922 um2, ``ota.area_um2`` of the sign-off run).
 
 Floorplan
 ~~~~~~~~~
@@ -98,15 +98,15 @@ fast_hot    70.7
 
 These equal the schematic figures, because parasitic capacitance does not
 move the DC gain. The fast_hot figure is 0.7 dB above the 70 dB row. At tt
-the same bench gives a GBW of 18.1 MHz and a phase margin of 79.8 deg on the
+the same bench gives a GBW of 18.6 MHz and a phase margin of 79.8 deg on the
 extracted OTA, against 18.3 MHz and 81.8 deg on the schematic
 (``signoff sim signoff/ota.toml ota_ol --corner tt`` and
 ``signoff sim signoff/chemcap.toml ota_ol --corner tt``).
 
 The extraction gives 755 fF of wiring in all (``ota.wiring_fF``). No
 capacitance is reported between XP or XN and OP or ON. XP and XN carry
-14.6 fF and 14.4 fF, mostly to TS, and 2.3 fF to each other. VBP carries
-96 fF, 60 fF of it to VDDA and 17 fF to the substrate.
+14.7 fF and 14.6 fF, mostly to TS, and 2.3 fF to each other. VBP carries
+95 fF, 60 fF of it to VDDA and 16 fF to the substrate.
 
 Extraction changed the folding nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -75,14 +75,14 @@ Cwon ON 0 20f
 * switches of the other set agree with this); each summing node sits VOCM - VICM
 * below the opposite output in amplify, and at the opposite output in auto-zero,
 * where S_az also ties it.
-Rfa1 Xota.Xcmfb.cap ca1 10meg noisy=0
-Bfa1 ca1 0 v = v(Xota.Xcmfb.aop) - v(VICM) + v(VCMB)
-Rfa2 Xota.Xcmfb.can ca2 10meg noisy=0
-Bfa2 ca2 0 v = v(Xota.Xcmfb.aon) - v(VICM) + v(VCMB)
-Rfb1 Xota.Xcmfb.cbp cb1 10meg noisy=0
-Bfb1 cb1 0 v = v(Xota.Xcmfb.bop) - v(VOCM) + v(VCMB)
-Rfb2 Xota.Xcmfb.cbn cb2 10meg noisy=0
-Bfb2 cb2 0 v = v(Xota.Xcmfb.bon) - v(VOCM) + v(VCMB)
+Rfa1 Xota.cap ca1 10meg noisy=0
+Bfa1 ca1 0 v = v(Xota.aop) - v(VICM) + v(VCMB)
+Rfa2 Xota.can ca2 10meg noisy=0
+Bfa2 ca2 0 v = v(Xota.aon) - v(VICM) + v(VCMB)
+Rfb1 Xota.cbp cb1 10meg noisy=0
+Bfb1 cb1 0 v = v(Xota.bop) - v(VOCM) + v(VCMB)
+Rfb2 Xota.cbn cb2 10meg noisy=0
+Bfb2 cb2 0 v = v(Xota.bon) - v(VOCM) + v(VCMB)
 Rfx1 XP fx1 100meg noisy=0
 Bfx1 fx1 0 v = v(ON) - (1 - {az})*(v(VOCM) - v(VICM))
 Rfx2 XN fx2 100meg noisy=0

@@ -10,12 +10,12 @@
 * T&H plates and outputs
 .ic v(xbed.xdut.xtnh.topn)=0 v(xbed.xdut.xtnh.topp)=0 v(outp)=0 v(outn)=0
 * OTA tail, folding, cascode, booster, output and summing nodes
-.ic v(xbed.xdut.on)=0 v(xbed.xdut.op)=0 v(xbed.xdut.xn)=0 v(xbed.xdut.xota.xcore.fn)=0
-.ic v(xbed.xdut.xota.xcore.fp)=0 v(xbed.xdut.xota.xcore.gn)=0 v(xbed.xdut.xota.xcore.gp)=0 v(xbed.xdut.xota.xcore.pn)=0
-.ic v(xbed.xdut.xota.xcore.pp)=0 v(xbed.xdut.xota.xcore.ts)=0 v(xbed.xdut.xp)=0
+.ic v(xbed.xdut.on)=0 v(xbed.xdut.op)=0 v(xbed.xdut.xn)=0 v(xbed.xdut.xota.fn)=0
+.ic v(xbed.xdut.xota.fp)=0 v(xbed.xdut.xota.gn)=0 v(xbed.xdut.xota.gp)=0 v(xbed.xdut.xota.pn)=0
+.ic v(xbed.xdut.xota.pp)=0 v(xbed.xdut.xota.ts)=0 v(xbed.xdut.xp)=0
 * CMFB control node and inserted capacitor plates, tied to VCMB
-.ic v(xbed.xdut.cmc)=0 v(xbed.xdut.xota.xcmfb.can)=0 v(xbed.xdut.xota.xcmfb.cap)=0 v(xbed.xdut.xota.xcmfb.cbn)=0
-.ic v(xbed.xdut.xota.xcmfb.cbp)=0
+.ic v(xbed.xdut.cmc)=0 v(xbed.xdut.xota.can)=0 v(xbed.xdut.xota.cap)=0 v(xbed.xdut.xota.cbn)=0
+.ic v(xbed.xdut.xota.cbp)=0
 * bias lines clamped to VSSA and bias inner nodes
 .ic v(xbed.xdut.vbn)=0 v(xbed.xdut.vbnc)=0 v(xbed.xdut.vcmb)=0 v(xbed.xdut.xbias.core)=0
 .ic v(xbed.xdut.xbias.nb)=0 v(xbed.xdut.xbias.pc)=0 v(xbed.xdut.xbias.pdb)=0 v(xbed.xdut.xbias.r4n)=0

@@ -1,5 +1,8 @@
 * Fully differential folded-cascode OTA, regulated NMOS cascodes, dual-reference SC CMFB
-.subckt ota_core VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMC PD
+
+* CMC (CMFB output) and CMG (sink gates) are joined one level up, so that a bench can
+* open the common-mode loop at the cell's pins.
+.subckt ota VDDA VSSA XP XN OP ON CMC CMG VBP VBPC VBN VBNC VCMB VICM VOCM SA RA SB SBB RB RBB TIE PD
 
 * tail
 * 44 source units at 2u/2u, about 60 uA at tt; L = 2 um for output resistance
@@ -36,13 +39,13 @@ XMBL2 GP VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 * sinks, a quarter fixed and three quarters under CMFB
 * long L in strong inversion for offset, 32 fingers of 0.75u/2u per side to match the bias replicas
 XMS1 FN VBN VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS2 FN CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS3 FN CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS4 FN CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+XMS2 FN CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+XMS3 FN CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+XMS4 FN CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
 XMS5 FP VBN VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS6 FP CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS7 FP CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS8 FP CMC VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+XMS6 FP CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+XMS7 FP CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+XMS8 FP CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
 
 * power-down clamps on the folding nodes
 * In power-down every OTA current is off, so the folding nodes would float on leakage;
@@ -57,9 +60,7 @@ XMZ2 FP PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XCL1 OP VSSA cap_cmim w=25.82u l=25.82u
 XCL2 ON VSSA cap_cmim w=25.82u l=25.82u
 
-.ends ota_core
-
-.subckt ota_cmfb VDDA VSSA OP ON CMC VCMB VICM VOCM SA RA SB SBB RB RBB TIE
+* Common-mode feedback
 
 * CMFB set A, VICM
 * 400 fF pairs keep the control-node charge sharing and the sink gate leakage at fast_hot small.
@@ -96,11 +97,5 @@ XRB6 CBN RB VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
 
 * control node tie
 XTIE CMC TIE VCMB VSSA sg13_lv_nmos w=2u l=0.13u
-.ends ota_cmfb
 
-* CMC (CMFB output) and CMG (sink gates) are joined one level up, so that a bench can
-* open the common-mode loop at the cell's pins.
-.subckt ota VDDA VSSA XP XN OP ON CMC CMG VBP VBPC VBN VBNC VCMB VICM VOCM SA RA SB SBB RB RBB TIE PD
-Xcore VDDA VSSA XP XN OP ON VBP VBPC VBN VBNC CMG PD ota_core
-Xcmfb VDDA VSSA OP ON CMC VCMB VICM VOCM SA RA SB SBB RB RBB TIE ota_cmfb
 .ends ota

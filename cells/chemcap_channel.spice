@@ -11,11 +11,4 @@ Xphasegen VDDA VSSA VDDD AZ SH TRK PRE PDANA PD P1 P1B P1D P1DB P2 P2B SA SAB RA
 Cwop OP VSSA 20f
 Cwon ON VSSA 20f
 
-* wire estimates, bias lines across the OTA
-Cwvbp VBP VSSA 10f
-Cwvbpc VBPC VSSA 10f
-Cwvbn VBN VSSA 10f
-Cwvbnc VBNC VSSA 10f
-Cwvcmb VCMB VSSA 10f
-
 .ends chemcap_channel

@@ -127,3 +127,85 @@ Cases of the second review
        and, level-shifted, controls only the bias. PRE, also level-shifted,
        holds the CMFB precharge and tie (TIE) and the electrode precharge.
      - sequencer testbench (PRE and PDANA order); ``wake`` bench
+
+Review of the first cut
+-----------------------
+
+The netlists, benches and waveforms of the first whole sign-off run were read
+as at a design review. Each finding below has its fix and the bench, test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - PSRR at 1 MHz was 34.1 dB at fast_hot (sample 2) against 45 dB. VBP,
+       the beta multiplier's diode node at about 130 kohm with about 100 fF
+       to ground, missed VDDA by 7 to 9.5%, so the tail and PMOS source
+       currents rippled and the output common mode reached the summing nodes
+       through Cf, where the 25 fF electrode difference read it as signal.
+     - Blocks the PSRR row
+     - PSRR_FIX
+     - ``psrr`` bench, 10 mismatch samples at every corner, with the
+       extracted OTA; every attempt is in ``doc/design_notes.rst``
+   * - 3.2
+     - The noise bench took the summing-node capacitance as C_b + Cf +
+       40 fF and left out the input pair's gate (0.29 pF for 80/0.5 um), so
+       the auto-zero term read 0.126 to 0.134 fF where the frozen charge
+       gives 0.155 to 0.161 fF, and the total sat near 0.19 fF.
+     - Figure wrong, row at its edge
+     - NOISE_FIX
+     - ``noise`` bench at every corner, 85 C, with its kT/C check of a lone
+       switch and capacitor; ``tests/test_measure.py`` and
+       ``tests/test_post.py``
+   * - 3.3
+     - The CMFB switches at the control node (0.3/0.13 um) passed VCMB at
+       about 25 kohm at slow_cold, a pole near 23 MHz close to the
+       common-mode crossover, which a 3-sigma threshold shift moves lower.
+     - Risks the common-mode stability row
+     - The four control-node switches and the tie are 2 um wide.
+     - ``stability`` bench at every corner; STAB10
+   * - 3.4
+     - The stability and noise benches instantiated ota_core and ota_cmfb
+       directly, so once the OTA is drawn they would have stayed on the
+       schematic without a word. ota_cmfb took SAB, RAB and TIEB and used
+       none of them.
+     - Extracted sign-off silently schematic, LVS ports
+     - The unused ports are gone. The CMFB output (CMC) and the sink gates
+       (CMG) are separate pins of ota, joined in chemcap_channel, so that
+       the benches open both loops at the cell's pins and instantiate ota
+       only.
+     - ``stability`` and ``noise`` benches under ``signoff run`` with the
+       OTA's layout key; LVS of ``signoff/ota.toml``
+   * - 3.5
+     - The offset figure and the amplify noise term divided by the nominal
+       10 mV/fF, which is 2.4% low at tt and 7% at slow_cold.
+     - Figure wrong
+     - OFFSET_FIX
+     - ``offset`` bench, 30 samples at tt; ``tests/test_post.py``
+   * - 3.6
+     - PRE drove P1D without the P2 interlock, so at a power-down in
+       phase 2, P1D closed 1 to 2 ns before P2 opened, shorting VBH to VSSA
+       and VOCM to the outputs.
+     - Kicks the shared references
+     - INTERLOCK_FIX
+     - ``phasegen_tr`` bench, PD edge in phase 2 at fast_hot
+   * - 3.7
+     - The supply response at slow_cold was not sinusoidal in the PSRR
+       waveform (sample 1, held amplify phase), unlike tt and fast_hot.
+     - Margin unknown
+     - SLOWCOLD_FIX
+     - ``psrr`` bench at slow_cold; ``doc/design_notes.rst``
+   * - 3.8
+     - ``signoff/chemcap.toml`` and ``doc/design_notes.rst`` still said that
+       PSRR samples 2 and 8 at tt failed their operating point, where all
+       30 solve.
+     - Stale text
+     - Both corrected.
+     - Reading of both files

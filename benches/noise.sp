@@ -21,17 +21,45 @@ X1 vdda xp1 xn1 xp1 xn1 cmc1 cmc1 op1 on1
 X2 vdda xp2 xn2 xp2 xn2 cmc2 cmc2 op2 on2
 + lo hi lo hi hi lo  lo hi hi lo lo hi  hi lo hi lo lo hi corebed az=0
 
-* Charge that S_az freezes on the summing nodes, over C_X: the node voltage less the
-* bottom-plate voltages of C_b and Cf in proportion (250 and 60 of 350 fF). Noise on the
-* bottom plates that only couples through C_b or Cf moves no charge and is left out.
-Bq1 q1 0 v = v(xp1) - v(xn1) - 0.7143*(v(x1.xswnet.bp) - v(x1.xswnet.bn))
-+ - 0.1714*(v(x1.xswnet.fp) - v(x1.xswnet.fn))
-Rq1 q1 0 1meg
+* amplify again, for the charge gain, with fixtures that pass no AC current
+X3 vdda xp3 xn3 xp3 xn3 cmc3 cmc3 op3 on3
++ lo hi lo hi hi lo  lo hi hi lo lo hi  hi lo hi lo lo hi corebed az=0 servo=1
 
-* summing-node capacitors, for the charge that S_az freezes
-Vcap capdrive 0 dc 0 ac 1
-XCB capdrive 0 cap_cmim w=12.86u l=12.86u
-XCF capdrive 0 cap_cmim w=6.27u l=6.27u
+* Held differential output: the charge across the hold capacitors when S_b opens. Noise
+* of the bottom-plate switches that moves both plates together is not held.
+Bheld2 held2 0 v = v(x2.xtnh.topp) - v(x2.outp) - v(x2.xtnh.topn) + v(x2.outn)
+Rheld2 held2 0 1meg
+Bheld3 held3 0 v = v(x3.xtnh.topp) - v(x3.outp) - v(x3.xtnh.topn) + v(x3.outn)
+Rheld3 held3 0 1meg
+
+* Frozen charge of the summing nodes
+* Each island takes charge only through its S_az, so the integral of the S_az current is
+* the charge it keeps when S_az opens. The meters sit in corebed between the OTA outputs
+* and swnet. Ideal integrator, 1 F, no part of the circuit: v(qaz) is XP's charge less XN's.
+Fqp 0 qaz v.x1.vswn 1
+Fqn qaz 0 v.x1.vswp 1
+Cqaz qaz 0 1
+Rqaz qaz 0 1meg noisy=0
+
+* Known answer for the method: one S_az device on its own closes onto 500 fF and must
+* freeze kT/C. The meter sits on the capacitor side, so the drain junction is left out.
+Vktc ktcsource 0 0.35
+XKSW ktcdrain hi ktcsource 0 sg13_lv_nmos w=2u l=0.13u ng=2
+VKM ktcdrain ktcnode 0
+XKC ktcnode 0 cap_cmim w=18.26u l=18.26u
+Fktc 0 qktc VKM 1
+Cqktc qktc 0 1
+Rqktc qktc 0 1meg noisy=0
+
+* a copy of the known-answer capacitor, for its value at this corner
+Vkcap kcapdrive 0 dc 0 ac 1
+XKCC kcapdrive 0 cap_cmim w=18.26u l=18.26u
+
+* Charge gain of the amplify copy
+* An ideal 1 fF from a 0.6 V AC source onto the sensing cell node delivers the charge of
+* 1 fF of cells under the 0.6 V electrode step, so v(held3) reads the gain in V per fF.
+Vinject inject 0 dc 0 ac 0.6
+Cinject inject x3.cells 1f
 
 * a lone rppd, to see that the kit's resistor makes noise, and its twin for the value
 XRN rnode 0 0 rppd w=0.5u l=20u b=0
@@ -48,24 +76,36 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* auto-zero: differential summing-node charge over C_X
-noise v(q1) Vnin dec 20 10 10g
+* auto-zero: differential charge that S_az freezes on the summing nodes
+noise v(qaz) Vnin dec 20 10 10g
 setplot previous
 let onoise = onoise_spectrum
 wrdata noise_phi1.dat onoise
 
+* the same method on the lone switch
+noise v(qktc) Vnin dec 20 10 10g
+setplot previous
+let onoise = onoise_spectrum
+wrdata noise_ktc.dat onoise
+
 * amplify: differential noise across the tracking hold capacitors
-noise v(x2.xtnh.topp, x2.xtnh.topn) Vnin dec 20 10 10g
+noise v(held2) Vnin dec 20 10 10g
 setplot previous
 let onoise = onoise_spectrum
 wrdata noise_phi2.dat onoise
 
-* MIM capacitance of C_b and Cf at this corner, plus 40 fF of gate and wire estimate
+* charge gain of the amplify copy, above the OTA's first pole and far below the loop's
+ac lin 1 10k 10k
+let charge_gain_re = real(v(held3))
+let charge_gain_im = imag(v(held3))
+echo "charge_gain_re = $&charge_gain_re" > noise.txt
+echo "charge_gain_im = $&charge_gain_im" >> noise.txt
+
+* known-answer capacitance
 ac lin 1 1meg 1meg
-let cx_phi1_f = imag(-i(Vcap))/(2*pi*1meg) + 40e-15
-echo "cx_phi1_f = $&cx_phi1_f" > noise.txt
+let cktc_f = imag(-i(Vkcap))/(2*pi*1meg)
+echo "cktc_f = $&cktc_f" >> noise.txt
 echo "cel_f = 275e-15" >> noise.txt
-echo "gain_v_per_f = 1e13" >> noise.txt
 
 * temperature and the lone rppd
 op

@@ -46,18 +46,23 @@ Xadcn OUTN adcload
 * common-mode loop at the CMFB control node (CMCO forward, CMCR return); the
 * deck places its probes across those pairs. AZ = 1 for the auto-zero copy
 * (S_az closed), 0 for the amplify copy.
-.subckt corebed VDDA XP XN XPO XNO CMCO CMCR OP ON P1 P1B P1D P1DB P2 P2B SA RA SB SBB RB RBB TB TBB TI TIB TH THB az=0
+.subckt corebed VDDA XP XN XPO XNO CMCO CMCR OP ON P1 P1B P1D P1DB P2 P2B SA RA SB SBB RB RBB TB TBB TI TIB TH THB az=0 servo=0
 Xbias VDDA 0 0 VBP VBPC VBN VBNC VCMB bias
 Xreferences VPRE VICM VOCM VBH references
 Xsense ELS CELLS electrode
 Xreference ELR CELLR electrode
 Csense CELLS 0 25f
 Creference CELLR 0 25f
-Xswnet VDDA 0 ELS ELR XP XN OP ON VPRE VICM VOCM VBH P1 P1B P1D P1DB P2 P2B swnet
+Xswnet VDDA 0 ELS ELR XP XN OPS ONS VPRE VICM VOCM VBH P1 P1B P1D P1DB P2 P2B swnet
 Xota VDDA 0 XPO XNO OP ON CMCR CMCO VBP VBPC VBN VBNC VCMB VICM VOCM SA RA SB SBB RB RBB 0 0 ota
 Xtnh VDDA 0 OP ON OUTP OUTN VOCM TB TBB TI TIB TH THB tnh
 Xadcp OUTP adcload
 Xadcn OUTN adcload
+
+* Zero-volt meters between the OTA outputs and swnet, no part of the circuit. In the
+* auto-zero copy VSWP carries the current of S_az on the XN side and VSWN that on the XP side.
+VSWP OP OPS 0
+VSWN ON ONS 0
 
 * wire estimates as in chemcap_channel
 Cwop OP 0 20f
@@ -68,8 +73,7 @@ Cwon ON 0 20f
 * of what those nodes drive: at fast_hot, 85 C, about 150 pA per CMFB capacitor
 * (the sink gates) and 90 pA per summing node (the input pair). The CMFB fixtures
 * are 10 Mohm (1.5 mV of error) and the summing-node fixtures 100 Mohm (9 mV).
-* Their corners with the node capacitance lie near 40 kHz and 3 kHz, and a
-* summing-node fixture passes 1% of the current of Cf at 3 MHz. A 1 Tohm fixture
+* The CMFB fixtures have corners near 40 kHz with their capacitors. A 1 Tohm fixture
 * let that leakage move the CMFB capacitors by 0.16 V and rail the outputs.
 * Each inserted CMFB capacitor holds its reference less VCMB (the precharge
 * switches of the other set agree with this); each summing node sits VOCM - VICM
@@ -83,10 +87,22 @@ Rfb1 Xota.Xcmfb.cbp cb1 10meg noisy=0
 Bfb1 cb1 0 v = v(Xota.Xcmfb.bop) - v(VOCM) + v(VCMB)
 Rfb2 Xota.Xcmfb.cbn cb2 10meg noisy=0
 Bfb2 cb2 0 v = v(Xota.Xcmfb.bon) - v(VOCM) + v(VCMB)
+* With servo=1 the summing-node fixtures hold the DC level only: each drives its
+* 100 Mohm from the node's own voltage plus the DC error low-passed at 0.16 mHz, so no
+* AC current flows through it. With servo=0 it follows the opposite output, which puts
+* 100 Mohm across Cf (a corner at 26 kHz, 2 to 3% off an AC charge gain near 100 kHz)
+* but also bounds the integration of the input pair's gate current on Cf, which a
+* servo fixture lets grow without limit below 1 kHz in .noise.
+Bex1 ex1 0 v = v(ON) - (1 - {az})*(v(VOCM) - v(VICM)) - v(XP)
+Rex1 ex1 el1 1 noisy=0
+Cel1 el1 0 1k
 Rfx1 XP fx1 100meg noisy=0
-Bfx1 fx1 0 v = v(ON) - (1 - {az})*(v(VOCM) - v(VICM))
+Bfx1 fx1 0 v = {servo}*(v(XP) + v(el1)) + (1 - {servo})*(v(XP) + v(ex1))
+Bex2 ex2 0 v = v(OP) - (1 - {az})*(v(VOCM) - v(VICM)) - v(XN)
+Rex2 ex2 el2 1 noisy=0
+Cel2 el2 0 1k
 Rfx2 XN fx2 100meg noisy=0
-Bfx2 fx2 0 v = v(OP) - (1 - {az})*(v(VOCM) - v(VICM))
+Bfx2 fx2 0 v = {servo}*(v(XN) + v(el2)) + (1 - {servo})*(v(XN) + v(ex2))
 * the held T&H plates sit at VOCM; the tracking switches win over 1 Gohm
 Rft1 Xtnh.topp VOCM 1G noisy=0
 Rft2 Xtnh.topn VOCM 1G noisy=0

@@ -242,8 +242,52 @@ def integrate_density(frequency, density):
     return math.sqrt(np.trapezoid(density ** 2, frequency))
 
 
+def integrate_weighted(frequency, density, delay):
+    """rms value of a one-sided amplitude density under the weight 1 - cos(2 pi f delay).
+
+    The power density is taken as linear in f between points and the weight is
+    integrated exactly over each interval, because the points are far sparser than
+    the weight's ripple at high frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    if not delay > 0:
+        raise MeasureError("the delay must be positive")
+    power = density ** 2
+    k = 2 * math.pi * delay
+    lo, hi = frequency[:-1], frequency[1:]
+    slope = (power[1:] - power[:-1]) / (hi - lo)
+    start = power[:-1] - slope * lo
+
+    def primitive(f):
+        return (start * f + slope * f * f / 2
+                - (start + slope * f) * np.sin(k * f) / k - slope * np.cos(k * f) / k ** 2)
+
+    total = float(np.sum(primitive(hi) - primitive(lo)))
+    if total < 0:
+        raise MeasureError("weighted noise power is negative")
+    return math.sqrt(total)
+
+
 def ktc_charge(temperature_c, capacitance):
     """rms charge that a switch leaves on a capacitance when it opens."""
     if capacitance <= 0:
         raise MeasureError("capacitance must be positive")
     return math.sqrt(BOLTZMANN * (temperature_c + 273.15) * capacitance)
+
+
+def charge_gain(real, imag):
+    """Gain in V/F from the held output's AC response to 1 fF of cells under the 0.6 V
+    step (V per fF). The held output falls as charge enters XP, so the response must
+    lie near -180 degrees."""
+    if not (math.isfinite(real) and math.isfinite(imag)):
+        raise MeasureError("the charge gain is not a number")
+    if real >= 0:
+        raise MeasureError(f"the charge gain has the wrong sign ({real:.3g} V per fF)")
+    if abs(imag) > 0.05 * abs(real):
+        raise MeasureError(f"the charge gain is {math.degrees(math.atan2(imag, -real)):.1f} deg "
+                           "out of phase, so it is not read in its flat band")
+    return -real * 1e15

@@ -19,6 +19,10 @@ STEPS_FF = [-25.0, -12.5, 0.0, 12.5, 25.0, -25.0]
 # the wake and offset decks read this conversion after the release of PD
 OFFSET_CONVERSION = 2
 
+# S_az opens as phase 2 starts and the T&H samples as it ends, 7 clock cycles at 4 MHz
+# later. Frozen charge that is still on the OTA input by then is read again and cancels.
+AMPLIFY_PHASE_S = 1.75e-6
+
 
 def load(folder, name):
     return measure.read_wrdata(os.path.join(folder, name))
@@ -161,23 +165,35 @@ def startup(folder):
 
 
 def noise(folder):
-    figures = load_figures(folder, "noise.txt", ("temp_c", "cx_phi1_f", "cel_f", "gain_v_per_f",
-                                                 "rppd_ohm", "rppd_density"))
+    figures = load_figures(folder, "noise.txt", ("temp_c", "cktc_f", "cel_f", "charge_gain_re",
+                                                 "charge_gain_im", "rppd_ohm", "rppd_density"))
+    kelvin = figures["temp_c"] + 273.15
 
     # A silent rppd would leave the bias noise out of the estimate.
-    ratio = figures["rppd_density"] ** 2 / (
-        4 * measure.BOLTZMANN * (figures["temp_c"] + 273.15) * figures["rppd_ohm"])
+    ratio = figures["rppd_density"] ** 2 / (4 * measure.BOLTZMANN * kelvin * figures["rppd_ohm"])
     print(f"rppd noise against 4kTR: {ratio:.3f}")
     if not 0.5 < ratio < 2:
         raise MeasureError(f"rppd noise is {ratio:.3f} of 4kTR, so .noise does not see the kit's resistor")
 
-    # phi1: differential summing-node noise that S_az samples, as charge
-    phi1 = load(folder, "noise_phi1.dat")
-    v_sampled = measure.integrate_density(measure.column(phi1, "frequency"),
-                                          measure.column(phi1, "onoise"))
-    q_autozero = figures["cx_phi1_f"] * v_sampled
+    # the charge method on a lone switch and capacitor must give kT/C
+    ktc = load(folder, "noise_ktc.dat")
+    q_ktc = measure.integrate_weighted(measure.column(ktc, "frequency"),
+                                       measure.column(ktc, "onoise"), AMPLIFY_PHASE_S)
+    ratio = q_ktc / measure.ktc_charge(figures["temp_c"], figures["cktc_f"])
+    print(f"lone switch: {ratio ** 2:.3f} of kT/C")
+    if not 0.95 < ratio < 1.05:
+        raise MeasureError(f"the lone switch freezes {ratio ** 2:.3f} of kT/C, so the charge method is off")
 
-    # phi2: output noise of the amplify phase, to the held differential output
+    # phi1: differential charge frozen on the summing nodes, less its slow part
+    phi1 = load(folder, "noise_phi1.dat")
+    q_autozero = measure.integrate_weighted(measure.column(phi1, "frequency"),
+                                            measure.column(phi1, "onoise"), AMPLIFY_PHASE_S)
+    print(f"frozen charge {q_autozero * 1e18:.1f} aC rms, as kT/C of "
+          f"{q_autozero ** 2 / (2 * measure.BOLTZMANN * kelvin) * 1e15:.0f} fF a side")
+
+    # phi2: held output noise over the charge gain of the same corner
+    gain = measure.charge_gain(figures["charge_gain_re"], figures["charge_gain_im"])
+    print(f"charge gain {gain * 1e-12:.3f} mV/fF")
     phi2 = load(folder, "noise_phi2.dat")
     v_amplify = measure.integrate_density(measure.column(phi2, "frequency"),
                                           measure.column(phi2, "onoise"))
@@ -189,7 +205,7 @@ def noise(folder):
     terms = {
         "precharge": q_precharge / step,
         "autozero": q_autozero / step,
-        "amplify": v_amplify / figures["gain_v_per_f"],
+        "amplify": v_amplify / gain,
     }
     for name, value in terms.items():
         print(f"{name}: {value * 1e15:.4f} fF rms")

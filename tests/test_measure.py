@@ -191,3 +191,46 @@ def test_integrate_density_white():
 def test_ktc_charge_of_electrode():
     # 275 fF at 85 C: 36.8 aC, or 0.061 fF at 0.6 V
     assert measure.ktc_charge(85, 275e-15) / 0.6 == pytest.approx(0.0614e-15, rel=0.01)
+
+
+def band(centre, width, level, points=4001):
+    """A log grid from 10 Hz to 10 GHz with a flat density only inside one band."""
+    frequency = np.unique(np.concatenate([np.logspace(1, 10, points),
+                                          np.linspace(centre - width, centre + width, 201)]))
+    density = np.where(np.abs(frequency - centre) <= width / 2, level, 0.0)
+    return frequency, density
+
+
+def test_weighted_white_noise_keeps_its_power():
+    frequency = np.logspace(5, 9, 801)
+    value = measure.integrate_weighted(frequency, np.full_like(frequency, 1e-9), 1.75e-6)
+    assert value == pytest.approx(1e-9 * math.sqrt(1e9 - 1e5), rel=1e-3)
+
+
+@pytest.mark.parametrize("cycles, weight", [(0.5, 2.0), (1.0, 0.0), (0.02, 1 - math.cos(0.04 * math.pi))])
+def test_weighted_narrow_band(cycles, weight):
+    delay = 1.75e-6
+    centre = cycles / delay
+    frequency, density = band(centre, 1e3, 1e-6)
+    value = measure.integrate_weighted(frequency, density, delay)
+    assert value ** 2 == pytest.approx(weight * 1e-12 * 1e3, rel=0.02, abs=1e-13)
+
+
+def test_weighted_bad_input_fails():
+    with pytest.raises(MeasureError, match="rise"):
+        measure.integrate_weighted([1e3, 1e2, 1e4], [1, 1, 1], 1e-6)
+    with pytest.raises(MeasureError, match="negative"):
+        measure.integrate_weighted([1e2, 1e3], [1, -1], 1e-6)
+    with pytest.raises(MeasureError, match="delay"):
+        measure.integrate_weighted([1e2, 1e3], [1, 1], 0)
+
+
+def test_charge_gain():
+    assert measure.charge_gain(-9.2e-3, 1e-4) == pytest.approx(9.2e12)
+
+
+@pytest.mark.parametrize("real, imag, message", [(9.2e-3, 0, "sign"), (-9.2e-3, 2e-3, "phase"),
+                                                 (float("nan"), 0, "number")])
+def test_charge_gain_rejects(real, imag, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.charge_gain(real, imag)

@@ -160,32 +160,69 @@ RPPD_LINES = "rppd_ohm = 10e3\nrppd_density = {:.6e}\n".format(
     math.sqrt(4 * 1.380649e-23 * 358.15 * 10e3))
 
 
+KELVIN = 358.15
+
+
+def lorentzian_charge(frequency, capacitance, resistance):
+    """Charge density that a resistor leaves through itself on a capacitor."""
+    thermal = math.sqrt(4 * 1.380649e-23 * KELVIN * resistance)
+    return capacitance * thermal / np.sqrt(1 + (2 * math.pi * frequency * resistance * capacitance) ** 2)
+
+
+def write_noise(folder, ktc_scale=1.0, gain_re=-9e-3, gain_im=1e-5, rppd=RPPD_LINES):
+    frequency = np.logspace(1, 10, 3601)
+    write_columns(folder / "noise_ktc.dat", {
+        "frequency": frequency,
+        "onoise": ktc_scale * lorentzian_charge(frequency, 500e-15, 1e3)})
+    # 60 aC rms flat from 1 to 51 MHz, and 1/f charge below 10 kHz that the
+    # amplify phase reads again
+    phi1 = np.where((frequency >= 1e6) & (frequency <= 51e6), 60e-18 / math.sqrt(50e6), 0.0)
+    phi1 += np.where(frequency < 1e4, 1e-15 / frequency, 0.0)
+    write_columns(folder / "noise_phi1.dat", {"frequency": frequency, "onoise": phi1})
+    # 300 uV rms flat from 10 Hz to 1 MHz
+    phi2 = np.where(frequency <= 1e6, 300e-6 / math.sqrt(1e6 - 10), 0.0)
+    write_columns(folder / "noise_phi2.dat", {"frequency": frequency, "onoise": phi2})
+    (folder / "noise.txt").write_text(
+        f"charge_gain_re = {gain_re}\ncharge_gain_im = {gain_im}\ncktc_f = 500e-15\n"
+        "cel_f = 275e-15\ntemp_c = 85\n" + rppd)
+
+
 def test_noise_sums_terms(tmp_path):
-    frequency = np.linspace(10, 1e8 + 10, 10001)
-    # 100 uV rms at the summing node and 1 mV rms at the output
-    write_columns(tmp_path / "noise_phi1.dat", {"frequency": frequency,
-                                                "onoise": np.full_like(frequency, 1e-8)})
-    write_columns(tmp_path / "noise_phi2.dat", {"frequency": frequency,
-                                                "onoise": np.full_like(frequency, 1e-7)})
-    (tmp_path / "noise.txt").write_text(
-        "temp_c = 85\ncx_phi1_f = 350e-15\ncel_f = 275e-15\ngain_v_per_f = 1e13\n"
-        + RPPD_LINES)
+    write_noise(tmp_path)
     figures = post.noise(str(tmp_path))
-    precharge = math.sqrt(2 * 1.380649e-23 * 358.15 * 275e-15) / 0.6
-    autozero = 350e-15 * 100e-6 / 0.6
-    amplify = 1e-3 / 1e13
+    precharge = math.sqrt(2 * 1.380649e-23 * KELVIN * 275e-15) / 0.6
+    autozero = 60e-18 / 0.6
+    amplify = 300e-6 / 9e12
     expected = math.sqrt(precharge ** 2 + autozero ** 2 + amplify ** 2) * 1e15
-    assert figures["noise_ff_rms"] == pytest.approx(expected, rel=1e-3)
+    assert figures["noise_ff_rms"] == pytest.approx(expected, rel=0.01)
+
+
+def test_noise_uses_the_measured_gain(tmp_path):
+    write_noise(tmp_path, gain_re=-4.5e-3)
+    low = post.noise(str(tmp_path))["noise_ff_rms"]
+    write_noise(tmp_path, gain_re=-9e-3)
+    high = post.noise(str(tmp_path))["noise_ff_rms"]
+    precharge_autozero = (2 * 1.380649e-23 * KELVIN * 275e-15) / 0.36 + (60e-18 / 0.6) ** 2
+    amplify_low = math.sqrt(low ** 2 * 1e-30 - precharge_autozero)
+    amplify_high = math.sqrt(high ** 2 * 1e-30 - precharge_autozero)
+    assert amplify_low / amplify_high == pytest.approx(2, rel=0.02)
+
+
+def test_noise_swapped_gain_fails(tmp_path):
+    write_noise(tmp_path, gain_re=9e-3)
+    with pytest.raises(MeasureError, match="sign"):
+        post.noise(str(tmp_path))
+
+
+@pytest.mark.parametrize("scale", [math.sqrt(2), math.sqrt(0.5)])
+def test_noise_ktc_check_fails(tmp_path, scale):
+    write_noise(tmp_path, ktc_scale=scale)
+    with pytest.raises(MeasureError, match="kT/C"):
+        post.noise(str(tmp_path))
 
 
 def test_noise_silent_rppd_fails(tmp_path):
-    frequency = np.linspace(10, 1e8 + 10, 11)
-    for name in ("noise_phi1.dat", "noise_phi2.dat"):
-        write_columns(tmp_path / name, {"frequency": frequency,
-                                        "onoise": np.full_like(frequency, 1e-8)})
-    (tmp_path / "noise.txt").write_text(
-        "temp_c = 85\ncx_phi1_f = 350e-15\ncel_f = 275e-15\ngain_v_per_f = 1e13\n"
-        "rppd_ohm = 10e3\nrppd_density = 1e-12\n")
+    write_noise(tmp_path, rppd="rppd_ohm = 10e3\nrppd_density = 1e-12\n")
     with pytest.raises(MeasureError, match="rppd"):
         post.noise(str(tmp_path))
 
@@ -193,6 +230,13 @@ def test_noise_silent_rppd_fails(tmp_path):
 def test_noise_missing_figure_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("temp_c = 85\n")
     with pytest.raises(MeasureError, match="lacks"):
+        post.noise(str(tmp_path))
+
+
+def test_noise_missing_ktc_run_fails(tmp_path):
+    write_noise(tmp_path)
+    (tmp_path / "noise_ktc.dat").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
         post.noise(str(tmp_path))
 
 

@@ -13,9 +13,8 @@ failed and the transient start-up hit "timestep too small". The summing nodes
 and the held T&H plates reach no DC path in power-down, only capacitors, so the
 matrix is nearly singular. We added ``rshunt=1e12`` to the ``[spice]`` options.
 The 1 Tohm shunt leaks far less than the junctions do, and sample 4 then ran
-with an offset of -0.033 fF. Two of the ten PSRR samples at tt (samples 2 and
-8) still fail the same way, so the fix is not complete; see the PSRR row
-of ``signoff/pending``.
+with an offset of -0.033 fF. With the power-down holds described below, all 30
+PSRR runs (ten samples at each corner) now find their operating point too.
 
 Wake-up figure read the wrong edge
 ----------------------------------

@@ -12,13 +12,20 @@ VMETERA vdda vdda_pg 0
 VMETERD vddd vddd_pg 0
 
 * Sequencer outputs, 1 ns edges behind 1 kohm
+* Power-down in phase 1 at 6.6 us, a second wake-up at 7.5 us, and power-down in phase 2
+* at 9.25 us, where the sequencer clears SH and TRK and raises PRE at once.
 
-VPDANA pdana_src 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 6.6u 0 6.601u {vddd})
-VPRE pre_src 0 pwl(0 {vddd} 3.75u {vddd} 3.751u 0 6.6u 0 6.601u {vddd})
+VPDANA pdana_src 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 6.6u 0 6.601u {vddd} 7.5u {vddd} 7.501u 0
++ 9.25u 0 9.251u {vddd})
+VPRE pre_src 0 pwl(0 {vddd} 3.75u {vddd} 3.751u 0 6.6u 0 6.601u {vddd} 8.25u {vddd} 8.251u 0
++ 9.25u 0 9.251u {vddd})
 VAZ az_src 0 pwl(0 0 3.25u 0 3.251u {vddd} 4.25u {vddd} 4.251u 0 5u 0 5.001u {vddd}
-+ 5.5u {vddd} 5.501u 0 6.25u 0 6.251u {vddd} 6.6u {vddd} 6.601u 0)
-VSH sh_src 0 pwl(0 0 4.25u 0 4.251u {vddd} 5u {vddd} 5.001u 0 5.5u 0 5.501u {vddd} 6.25u {vddd} 6.251u 0)
-VTRK trk_src 0 pwl(0 0 4.5u 0 4.501u {vddd} 5u {vddd} 5.001u 0 5.75u 0 5.751u {vddd} 6.25u {vddd} 6.251u 0)
++ 5.5u {vddd} 5.501u 0 6.25u 0 6.251u {vddd} 6.6u {vddd} 6.601u 0
++ 7.75u 0 7.751u {vddd} 8.75u {vddd} 8.751u 0)
+VSH sh_src 0 pwl(0 0 4.25u 0 4.251u {vddd} 5u {vddd} 5.001u 0 5.5u 0 5.501u {vddd} 6.25u {vddd} 6.251u 0
++ 8.75u 0 8.751u {vddd} 9.25u {vddd} 9.251u 0)
+VTRK trk_src 0 pwl(0 0 4.5u 0 4.501u {vddd} 5u {vddd} 5.001u 0 5.75u 0 5.751u {vddd} 6.25u {vddd} 6.251u 0
++ 9u 0 9.001u {vddd} 9.25u {vddd} 9.251u 0)
 RPDANA pdana_src pdana 1k
 RPRE pre_src pre 1k
 RAZ az_src az 1k
@@ -83,7 +90,7 @@ XCPD pd 0 cap_cmim w=1.8u l=1.8u
 .control
 set num_threads=1
 save vdda i(vmetera) i(vmeterd) p1 p1d p1db p2 p2b sa sab ra rab sb sbb rb rbb tie tieb tb tbb ti tib th thb pd
-tran 50p 6.9u 0 1n
+tran 50p 9.6u 0 1n
 
 meas tran vdda_level find v(vdda) at=1u
 let level = vdda_level / 2
@@ -281,6 +288,21 @@ foreach start 4.95u 6.2u
   let gap_sa_sb = min(gap_sa_sb, min(sa_rise, sab_fall) - sb_open)
 end
 
+* Power-down in phase 2 at 9.25 us: P1D may close only once P2 has opened
+
+let p2_fall = -1
+let p2b_rise = -1
+let p1d_rise = -1
+let p1db_fall = -1
+meas tran p2_fall when v(p2)=$&level fall=1 from=9.2u
+meas tran p2b_rise when v(p2b)=$&level rise=1 from=9.2u
+meas tran p1d_rise when v(p1d)=$&level rise=1 from=9.2u
+meas tran p1db_fall when v(p1db)=$&level fall=1 from=9.2u
+if p2_fall < 0 | p2b_rise < 0 | p1d_rise < 0 | p1db_fall < 0
+  let bad = 1
+end
+let gap_pd_p2_p1d = min(p1d_rise, p1db_fall) - max(p2_fall, p2b_rise)
+
 * Figures; a missed edge voids the gaps
 
 if bad > 0
@@ -294,6 +316,7 @@ if bad > 0
   let gap_sa_sb = -1
   let gap_tb_p2 = -1
   let gap_tie_sa = -1
+  let gap_pd_p2_p1d = -1
 end
 let gap_p1_p2_ns = gap_p1_p2 * 1e9
 let gap_p1_p1d_ns = gap_p1_p1d * 1e9
@@ -304,6 +327,7 @@ let gap_sb_rb_ns = gap_sb_rb * 1e9
 let gap_sa_sb_ns = gap_sa_sb * 1e9
 let gap_tb_p2_ns = gap_tb_p2 * 1e9
 let gap_tie_sa_ns = gap_tie_sa * 1e9
+let gap_pd_p2_p1d_ns = gap_pd_p2_p1d * 1e9
 echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
 echo "gap_p1_p1d_ns = $&gap_p1_p1d_ns"
 echo "gap_tb_ti_ns = $&gap_tb_ti_ns"
@@ -313,6 +337,7 @@ echo "gap_sb_rb_ns = $&gap_sb_rb_ns"
 echo "gap_sa_sb_ns = $&gap_sa_sb_ns"
 echo "gap_tb_p2_ns = $&gap_tb_p2_ns"
 echo "gap_tie_sa_ns = $&gap_tie_sa_ns"
+echo "gap_pd_p2_p1d_ns = $&gap_pd_p2_p1d_ns"
 echo "i_pd_na = $&i_pd_na"
 echo "i_vddd_na = $&i_vddd_na"
 .endc

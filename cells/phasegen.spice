@@ -87,7 +87,11 @@ XP1OFF P1_ON P1_OFF VDDA VSSA phasegen_inv
 XP1DRV P1_ON P1 P1B VDDA VSSA phasegen_drive wn=0.6u wp=0.9u
 XP1DLY P1 P1_LATE VDDA VSSA phasegen_delay
 
-XP1DNOR P1_LATE PRE_I P1D_OFF VDDA VSSA phasegen_nor2
+* PRE closes P1D only once P2 has opened, because a power-down in phase 2 clears SH and
+* raises PRE together, and P1D closing first would short VBH and VOCM through the switches.
+XPREB PRE_I PRE_B VDDA VSSA phasegen_inv
+XPREOK PRE_B P2_LATE PRE_OK VDDA VSSA phasegen_nor2
+XP1DNOR P1_LATE PRE_OK P1D_OFF VDDA VSSA phasegen_nor2
 XP1DON P1D_OFF P1D_ON VDDA VSSA phasegen_inv
 * S_pre, S_bh, S_fr gates, 12 and 19 fF
 XP1DDRV P1D_ON P1D P1DB VDDA VSSA phasegen_drive wn=0.6u wp=0.9u

@@ -1,4 +1,4 @@
-chemcap channel: residual offset at zero cell difference after wake-up
+chemcap channel: residual offset at zero cell difference after wake-up, over the gain of the same run
 .include cells/chemcap_channel.spice
 .include benches/parts.inc
 .include benches/sequencer.inc
@@ -18,8 +18,8 @@ RPD powerdown pd 1k
 VHOLD holdsrc 0 0
 RHOLD holdsrc hold 1k
 
-* cells, no difference
-Csense cells 0 25f
+* cells: full scale (+25 fF) for the first conversion, for the gain, then no difference
+Csense cells 0 c='25f + (time < 5.6u ? 25f : 0)'
 Cref cellr 0 25f
 
 Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed

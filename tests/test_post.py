@@ -95,12 +95,30 @@ def test_wake_without_power_down_fails(tmp_path):
         post.wake(str(tmp_path))
 
 
+def write_offset(folder, values):
+    time, vout, valid, trk = conversions(values)
+    write_columns(folder / "offset.dat", {"time": time, "vout": vout, "valid": valid, "trk": trk,
+                                          "vddd": np.full_like(time, VDDD)})
+
+
 @pytest.mark.parametrize("second", [-12e-3, 12e-3])
-def test_offset_reads_second_conversion(tmp_path, second):
-    time, vout, valid, trk = conversions([5e-3, second])
-    write_columns(tmp_path / "offset.dat", {"time": time, "vout": vout, "valid": valid, "trk": trk,
-                                            "vddd": np.full_like(time, VDDD)})
-    assert post.offset(str(tmp_path))["offset_ff"] == pytest.approx(second / 10e-3, rel=1e-3)
+@pytest.mark.parametrize("gain", [8.0e-3, 11.0e-3])
+def test_offset_over_the_measured_gain(tmp_path, second, gain):
+    # full scale first, then the conversion that is read
+    write_offset(tmp_path, [second + 25 * gain, second])
+    assert post.offset(str(tmp_path))["offset_ff"] == pytest.approx(second / gain, rel=1e-3)
+
+
+def test_offset_swapped_full_scale_fails(tmp_path):
+    write_offset(tmp_path, [-0.24, 0.01])
+    with pytest.raises(MeasureError, match="wrong sign"):
+        post.offset(str(tmp_path))
+
+
+def test_offset_missing_conversion_fails(tmp_path):
+    write_offset(tmp_path, [0.25])
+    with pytest.raises(MeasureError, match="held readings"):
+        post.offset(str(tmp_path))
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -18,8 +18,9 @@ RPD powerdown pd 1k
 VHOLD holdsrc 0 0
 RHOLD holdsrc hold 1k
 
-* cells: full scale (+25 fF) for the first conversion, for the gain, then no difference
-Csense cells 0 c='25f + (time < 5.6u ? 25f : 0)'
+* cells: no difference for the first two conversions, then full scale (+25 fF) for the gain.
+* Full scale must come after the conversion that is read, because it shifts the next one.
+Csense cells 0 c='25f + (time < 15.6u ? 0 : 25f)'
 Cref cellr 0 25f
 
 Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed
@@ -27,7 +28,7 @@ Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid
 .control
 set num_threads=1
 save time v(outp) v(outn) v(valid) v(trk) v(vddd)
-tran 2n 16.5u 0 5n
+tran 2n 25.8u 0 5n
 let vout = v(outp) - v(outn)
 let vddd = v(vddd)
 let valid = v(valid)

@@ -19,8 +19,8 @@ STEPS_FF = [-25.0, -12.5, 0.0, 12.5, 25.0, -25.0]
 # the wake and offset decks read this conversion after the release of PD
 OFFSET_CONVERSION = 2
 
-# The offset deck's first conversion after wake-up reads this cell difference, for the
-# gain. The wake row holds that conversion within 1% of its final value.
+# the offset deck's next conversion reads full scale, for the gain of the same run
+OFFSET_FULL_SCALE_CONVERSION = 3
 OFFSET_FULL_SCALE_FF = 25.0
 
 # S_az opens as phase 2 starts and the T&H samples as it ends, 7 clock cycles at 4 MHz
@@ -125,12 +125,14 @@ def wake(folder):
 def offset(folder):
     data = load(folder, "offset.dat")
     readings = readings_of(data)
-    if len(readings) < OFFSET_CONVERSION:
-        raise MeasureError(f"{len(readings)} held readings, conversion {OFFSET_CONVERSION} is read")
-    full_scale = readings[0][1]
+    if len(readings) < OFFSET_FULL_SCALE_CONVERSION:
+        raise MeasureError(f"{len(readings)} held readings, conversions {OFFSET_CONVERSION} "
+                           f"and {OFFSET_FULL_SCALE_CONVERSION} are read")
     value = readings[OFFSET_CONVERSION - 1][1]
+    full_scale = readings[OFFSET_FULL_SCALE_CONVERSION - 1][1]
     gain = (full_scale - value) / OFFSET_FULL_SCALE_FF
-    print(f"gain {gain * 1e3:.3f} mV/fF from the first conversion at {OFFSET_FULL_SCALE_FF:+.0f} fF")
+    print(f"gain {gain * 1e3:.3f} mV/fF from conversion {OFFSET_FULL_SCALE_CONVERSION} "
+          f"at {OFFSET_FULL_SCALE_FF:+.0f} fF")
     if not gain > 0:
         raise MeasureError(f"the full-scale conversion reads {full_scale * 1e3:.2f} mV against "
                            f"{value * 1e3:.2f} mV at zero, so the gain has the wrong sign")

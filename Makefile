@@ -17,7 +17,7 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench test sim clean
+TARGETS = rtl logic-bench test sim crossings clean
 
 .DEFAULT_GOAL := rtl
 .DELETE_ON_ERROR:
@@ -81,6 +81,33 @@ sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 	@for log in $(BUILD)/signoff/chemcap.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)*/post.log; do \
 		if [ -f "$$log" ]; then cat "$$log"; fi; done
+
+# Crossings of the corners, outside CI: each block's shortest bench once per case,
+# and the wake bench where VDDD and VDDA differ. Every case runs; the target fails
+# at the end if any case missed a row or did not run. Logs in build/crossings/.
+CROSSED = crossings/chemcap_crossed.toml
+CROSSING_JOBS ?= 2
+BLOCK_BENCHES = startup ota_ol stability noise
+LOGIC_BENCHES = phasegen_tr tnh_tr
+crossing = mkdir -p $(BUILD)/crossings; \
+	echo "== $(1): $(2)"; \
+	if signoff sim $(2) -j $(CROSSING_JOBS) --out $(BUILD)/crossings/$(1) > $(BUILD)/crossings/$(1).log 2>&1; \
+	then echo "$(1): done"; else echo "$(1): FAILED" >> $(BUILD)/crossings/failed; echo "$(1): FAILED"; fi; \
+	grep -E '^row |^[a-z_]+ [a-z_0-9]+.*: ' $(BUILD)/crossings/$(1).log || true
+
+crossings: rtl
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
+	@rm -rf $(BUILD)/crossings
+	@$(call crossing,slow_cold,$(CONFIG) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --corner slow_cold)
+	@$(call crossing,fast_hot_1v08,$(CONFIG) $(BLOCK_BENCHES) --corner fast_hot --at vdd=1.08)
+	@$(call crossing,fast_hot_1v08_vddd_1v08,$(CONFIG) $(LOGIC_BENCHES) --corner fast_hot --at vdd=1.08 --at vddd=1.08)
+	@$(call crossing,ss_bcs,$(CROSSED) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --corner ss_bcs)
+	@$(call crossing,ff_wcs,$(CROSSED) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --corner ff_wcs)
+	@$(call crossing,fast_hot_vdda_1v08_vddd_1v32,$(CONFIG) phasegen_tr wake --corner fast_hot --at vdd=1.08 --at vddd=1.32)
+	@$(call crossing,fast_hot_vdda_1v32_vddd_1v08,$(CONFIG) phasegen_tr wake --corner fast_hot --at vdd=1.32 --at vddd=1.08)
+	@$(call crossing,slow_cold_vdda_1v08_vddd_1v32,$(CONFIG) phasegen_tr wake --corner slow_cold --at vdd=1.08 --at vddd=1.32)
+	@$(call crossing,slow_cold_vdda_1v32_vddd_1v08,$(CONFIG) phasegen_tr wake --corner slow_cold --at vdd=1.32 --at vddd=1.08)
+	@if [ -f $(BUILD)/crossings/failed ]; then echo "make: crossings that failed:" >&2; cat $(BUILD)/crossings/failed >&2; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -35,6 +35,11 @@ RTRK trk_src trk 1k
 XDUT vdda_pg 0 vddd_pg az sh trk pre pdana pd p1 p1b p1d p1db p2 p2b sa sab ra rab sb sbb rb rbb
 + tie tieb tb tbb ti tib th thb phasegen
 
+* Power-down levels of the PRE interlock, where the deck starts. At slow_cold with VDDA at
+* 1.32 V and VDDD at 1.08 V, gmin and source stepping and the transient start-up all
+* failed without them.
+.nodeset v(xdut.pre_b)=0 v(xdut.pre_ok)={vdd} v(xdut.p2_late)=0
+
 * References and held nodes, 1 kohm and 10 pF each
 
 VVPRE vpre_src 0 0.95

@@ -84,9 +84,35 @@ takes the noise of (topp - outp) - (topn - outn). The term is 0.376 mV at tt,
 Noise margin not reached in the switch network
 ----------------------------------------------
 
-With the measured frozen charge the row reads 0.185, 0.188 and 0.184 fF at tt,
-slow_cold and fast_hot. It holds the 0.2 fF limit, but not the 0.18 fF that
-we aim for. At slow_cold the frozen charge is 97.8 aC rms, the kT/C of 967 fF a
+With the measured frozen charge the row holds the 0.2 fF limit at every
+corner, but not the 0.18 fF that we aim for (``signoff sim
+signoff/chemcap.toml noise --corner C -j1``, schematic, 85 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (fF rms)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - electrode precharge
+     - 0.0869
+     - 0.0869
+     - 0.0869
+   * - frozen summing-node charge
+     - 0.1593
+     - 0.1630
+     - 0.1574
+   * - amplify phase
+     - 0.0378
+     - 0.0374
+     - 0.0410
+   * - row
+     - 0.185
+     - 0.188
+     - 0.184
+
+ At slow_cold the frozen charge is 97.8 aC rms, the kT/C of 967 fF a
 side against an island of about 475 fF (C_b and Cf at the wcs MIM corner,
 the gate and wiring). Splitting the .noise by device at slow_cold puts 45% of
 its power in the switches (S_bh 21%, S_az 14%, S_fr 10%), which is the
@@ -173,3 +199,16 @@ and fast_hot. PRE now reaches P1D through a NOR with P2_LATE, so it closes P1D
 only once P2 has opened. The gap is then 1.925, 2.914 and 1.481 ns, the other
 gaps move by at most 0.13 ns, and the power-down current of phasegen at
 fast_hot goes from 27.5 to 28.3 nA against its 40 nA.
+
+Operating point of the phasegen bench
+-------------------------------------
+
+With the PRE interlock in place, the phasegen bench at slow_cold with VDDA at
+1.32 V and VDDD at 1.08 V found no operating point: gmin and source stepping
+failed and the transient start-up stopped with "timestep too small". The phase
+generator as it was before also failed gmin and source stepping there, but got
+through the transient start-up. The new NOR adds one more loop (P1D, P2,
+P2_LATE, PRE_OK) to those of the non-overlap generator. The deck now sets
+PRE_B, PRE_OK and P2_LATE to their power-down levels with ``.nodeset``, which
+alone was enough (PRE_OK on its own too). The gaps at tt and fast_hot are the
+same with it to 0.005 ns.

@@ -43,13 +43,24 @@ each corner.
 | power | at most 240 uW | 121.0 | - | - | steps |
 | wakeup | at most 5 us | 4.375 | 4.375 | 4.375 | wake |
 | pd_current | at most 100 nA | 2.22 | 0.89 | 45.7 | wake |
-| noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.163 | 0.170 | 0.157 | noise |
+| noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.185* | 0.188* | 0.184* | noise |
 | stability_dm | at least 60 deg | 78.3 | 75.1 | 70.9 | stability |
 | stability_cm | at least 45 deg | 74.5 | 56.4 | 73.8 | stability |
 | startup | at most 2 us | 1.05 | 1.27 | 0.79 | startup |
-| offset, 30 samples, mean +/- 3 sigma | +/-2.5 fF | -1.63 to +1.21 | - | - | offset |
+| offset, 30 samples, mean +/- 3 sigma | +/-2.5 fF | -1.96 to +1.45* | - | - | offset |
 | psrr, 10 samples a corner | at least 45 dB | 35.9 to 39.8, missed | 39.7 to 44.5, missed | 34.1 to 38.6, missed | psrr |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | - | - | logic |
+
+The figures marked * come from later `signoff sim` runs, made after the noise
+bench began to measure the charge that S_az freezes and the offset bench began
+to divide by its own measured gain (`signoff sim signoff/chemcap.toml noise
+--corner C -j1` at each corner, and `signoff sim signoff/chemcap.toml offset
+--corner tt --samples 30 -j2`). `doc/notes_noise.rst` describes both. The
+noise row holds, but without the 10% margin we aim for.
+
+The crossings of the corners (slow and cold, fast and hot at 1.08 V, passives
+against transistors, VDDD against VDDA) are run by `make crossings` outside CI,
+and `doc/crossings.rst` records them. Every row holds there.
 
 The PSRR row is missed and stands in `signoff/pending`, with its cause (VBP
 tracks VDDA to only 93% at 1 MHz) and the fixes tried; see
@@ -93,3 +104,7 @@ make test
 
 and `.ci/run` installs the tools, builds, tests and runs
 `signoff run signoff/chemcap.toml` whole.
+
+`make crossings` runs the block benches at the crossed corners (about 14
+minutes on two cores) and fails at the end if any case missed a row or did not
+run.

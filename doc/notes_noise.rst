@@ -57,7 +57,7 @@ fixture that follows the node's own voltage plus its low-passed DC error (a
 servo) passes no AC current, and the gain is then 9.962 mV/fF at 10 kHz, 0.4
 degrees from inversion. With the servo fixture in the noise copy, though, the
 held output noise at tt rose from 0.56 to 4.04 mV, with a 1/f slope below
-1 kHz. The input pair's gate current (about 90 pA) integrates on Cf without
+1 kHz. The input pair's gate current (about 90 pA a side at fast_hot) integrates on Cf without
 limit in .noise, where in the circuit it only integrates over one amplify
 phase. corebed therefore has a parameter ``servo``. The gain copy uses the
 servo fixture, and the noise and stability copies keep the one that follows

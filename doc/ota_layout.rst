@@ -1,5 +1,5 @@
 OTA layout
-----------
+==========
 
 The OTA is drawn by ``layout/ota.tcl``, a Magic script that places the kit's
 own generated devices (``sg13_lv_pmos``, ``sg13_lv_nmos``, ``cap_cmim``) and
@@ -10,7 +10,7 @@ the script, so a new tail or input pair only needs a re-run. The cell is
 122.6 x 219.7 um (26,922 um2, ``ota.area_um2`` of the sign-off run).
 
 Floorplan
-~~~~~~~~~
+---------
 
 The devices stand in eight rows, PMOS at the top and the capacitors at the
 bottom. The layout is mirrored about the vertical axis: side A (FN, ON, GN) is
@@ -51,7 +51,7 @@ capacitors sit under the array, with their bottom plates joined to the dummy
 ring.
 
 Wiring
-~~~~~~
+------
 
 Every source and drain column drops a Metal2 branch into the channel under
 its row, and every gate contact sends a Metal2 stub up into the channel above
@@ -80,7 +80,7 @@ input device into eight fingers over two rows, ML1 and ML2 into one
 interdigitated device, and XMK1 and XMK2 into four units of two fingers each.
 
 Sign-off of the drawn OTA
-~~~~~~~~~~~~~~~~~~~~~~~~~
+-------------------------
 
 ``signoff run signoff/ota.toml -j 2`` passes: KLayout DRC with no error, LVS
 matched, and the extraction (capacitance only). The planted fault
@@ -107,63 +107,3 @@ The extraction gives 755 fF of wiring in all (``ota.wiring_fF``). No
 capacitance is reported between XP or XN and OP or ON. XP and XN carry
 14.7 fF and 14.6 fF, mostly to TS, and 2.3 fF to each other. VBP carries
 95 fF, 60 fF of it to VDDA and 16 fF to the substrate.
-
-Extraction changed the folding nodes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the first cut FN and FP had adjacent tracks in five channels, each up to
-60 um long, and the extraction put 20.5 fF between them. The channel phase
-margin at tt fell from 84.6 deg on the schematic to 80.1 deg with the
-extracted OTA (``signoff sim`` of the stability bench at tt, no mismatch,
-with a copy of ``signoff/chemcap.toml`` that gives ``ota`` its layout). We
-mirrored the track orders and put VSSA or TS between FN and FP. The coupling
-between them is gone, FN and FP now see 14 fF to their own outputs, and the
-margin came back to 81.5 deg (common mode 79.9 deg, against 80.6 deg on the
-schematic).
-
-Channel benches with the drawn OTA
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-These runs use a copy of ``signoff/chemcap.toml`` with a ``[[cell]]`` entry
-that gives ``ota`` its layout, at tt with no mismatch unless stated. The
-other blocks stay schematic.
-
-============================== ============ ==============
-Figure                         Schematic    Extracted OTA
-============================== ============ ==============
-stability pm_dm_deg            84.6         81.5
-stability pm_cm_deg            80.6         79.9
-noise noise_ff_rms (85 C)      0.1645       0.1643
-============================== ============ ==============
-
-The extracted netlist is flat, so the inner nets are named ``xcore_fn``,
-``xcmfb_cap`` and so on. signoff rewrites the fixtures of
-``benches/parts.inc`` to those names (``Xota.Xcmfb_cap``), and they keep
-working. It does not rewrite the ``.ic`` lines of ``benches/powerdown.inc``,
-which name ``xbed.xdut.xota.xcore.fn`` and ten other OTA nets. ngspice
-ignores them with a warning, and signoff voids every such run. The offset
-bench gave no figure with the drawn OTA for that reason. The steps, wake and
-PSRR benches include the same file and were not run.
-Run by hand on the two voided offset runs (``--samples 2``), the post gives
-0.28 and 0.61 fF, against -0.21 and 0.84 fF on the schematic. The samples
-cannot be compared one by one, because the extracted OTA has one device per
-finger, each with its own mismatch draw.
-
-``benches/parts.inc`` still adds its 20 fF wire estimates to OP and ON, on
-top of the extracted wiring.
-
-Failures met while drawing
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The kit's generators at their default gate contact spacing
-(``gate_to_polycont`` 0.22 um) put the gate contact's Metal1 and Metal2
-0.08 to 0.16 um from the source and drain strips, and the KLayout deck
-reported 233 M2.b, 28 M1.b and 56 V1.b errors inside the generated cells.
-Every device is now generated with ``gate_to_polycont 0.45``. The 0.3 um
-switches also left Metal1 pads of 0.063 um2 (M1.d, 0.09 um2), so each source
-and drain branch adds a Metal1 pad.
-
-The first LVS run found BOP on VDDA. The well tie of the PMOS switches was
-joined to the VDDA track on the x of a switch column. It now joins between
-two switches. The same run found XSB3 on OP instead of ON, which was a slip
-in the switch list.

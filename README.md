@@ -55,7 +55,7 @@ The figures marked * come from later `signoff sim` runs, made after the noise
 bench began to measure the charge that S_az freezes and the offset bench began
 to divide by its own measured gain (`signoff sim signoff/chemcap.toml noise
 --corner C -j1` at each corner, and `signoff sim signoff/chemcap.toml offset
---corner tt --samples 30 -j2`). `doc/notes_noise.rst` describes both. The
+--corner tt --samples 30 -j2`). `doc/design_notes.rst` describes both. The
 noise row holds, but without the 10% margin we aim for.
 
 The crossings of the corners (slow and cold, fast and hot at 1.08 V, passives

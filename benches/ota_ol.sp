@@ -22,7 +22,7 @@ VLO lo 0 0
 * copy A: set B inserted, set A precharging
 VDDBA vddba 0 {vdd}
 VDDOA vddoa 0 {vdd}
-XBA vddba 0 pd vbpa vbpca vbna vbnca vcmba bias
+XBA vddba 0 pd lo vbpa vbpca vbna vbnca vcmba bias
 XOA vddoa 0 xpa xna opa ona cmca cmca vbpa vbpca vbna vbnca vcmfa vicm vocm
 + lo hi hi lo lo hi hi pd ota
 XCEXTA1 opa 0 cap_cmim w=46.19u l=46.19u
@@ -51,7 +51,7 @@ LCMA3 cmta vcmfa 1G
 * copy B: set A inserted, set B precharging
 VDDBB vddbb 0 {vdd}
 VDDOB vddob 0 {vdd}
-XBB vddbb 0 pd vbpb vbpcb vbnb vbncb vcmbb bias
+XBB vddbb 0 pd lo vbpb vbpcb vbnb vbncb vcmbb bias
 XOB vddob 0 xpb xnb opb onb cmcb cmcb vbpb vbpcb vbnb vbncb vcmfb vicm vocm
 + hi lo lo hi hi lo hi pd ota
 XCEXTB1 opb 0 cap_cmim w=17.32u l=17.32u

@@ -47,7 +47,7 @@ Xadcn OUTN adcload
 * deck places its probes across those pairs. AZ = 1 for the auto-zero copy
 * (S_az closed), 0 for the amplify copy.
 .subckt corebed VDDA XP XN XPO XNO CMCO CMCR OP ON P1 P1B P1D P1DB P2 P2B SA RA SB SBB RB RBB TB TBB TI TIB TH THB az=0
-Xbias VDDA 0 0 VBP VBPC VBN VBNC VCMB bias
+Xbias VDDA 0 0 0 VBP VBPC VBN VBNC VCMB bias
 Xreferences VPRE VICM VOCM VBH references
 Xsense ELS CELLS electrode
 Xreference ELR CELLR electrode

@@ -5,6 +5,7 @@ Bias start-up from a supply ramp and from power-down release, with the OTA as lo
 * Copy R: VDDA ramps from 0 to vdd in 1 us with PD low.
 * Copy P: starts in power-down at the DC operating point, PD released at 2 us.
 * Both OTAs sit in the wake-up state: S_az closed, CM node tied, both CMFB pairs precharging.
+* TIE is high in wake-up, so the bias runs its fast charge and the final current is read with it on.
 
 * references
 VICMS vicms 0 0.35
@@ -18,7 +19,7 @@ VLO lo 0 0
 * copy R
 VDDR vddr 0 pwl(0 0 1u {vdd})
 VPDR pdr 0 0
-XBR vddr 0 pdr vbpr vbpcr vbnr vbncr vcmbr bias
+XBR vddr 0 pdr vddr vbpr vbpcr vbnr vbncr vcmbr bias
 XOR vddr 0 xpr xnr opr onr cmcr cmcr vbpr vbpcr vbnr vbncr vcmbr vicm vocm
 + lo vddr lo vddr vddr lo vddr pdr ota
 XSR1 onr vddr xpr 0 sg13_lv_nmos w=2u l=0.13u
@@ -35,7 +36,7 @@ VDDP vddp 0 {vdd}
 VDDPO vddpo vddp 0
 VPDS pds 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 RPD pds pdp 1k
-XBP vddp 0 pdp vbpp vbpcp vbnp vbncp vcmbp bias
+XBP vddp 0 pdp vddp vbpp vbpcp vbnp vbncp vcmbp bias
 XOP vddpo 0 xpp xnp opp onp cmcp cmcp vbpp vbpcp vbnp vbncp vcmbp vicm vocm
 + lo vddp lo vddp vddp lo vddp pdp ota
 XSP1 onp vddp xpp 0 sg13_lv_nmos w=2u l=0.13u

@@ -1,5 +1,5 @@
 * Channel bias: beta multiplier, replicas of the OTA half circuit, start-up and power-down
-.subckt bias VDDA VSSA PD VBP VBPC VBN VBNC VCMB
+.subckt bias VDDA VSSA PD TIE VBP VBPC VBN VBNC VCMB
 
 * PD inverter
 XMI1 PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=1u
@@ -56,6 +56,84 @@ XMP4 R4P VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 XMP4C VBN VBPC R4P VDDA sg13_lv_pmos w=3u l=0.5u
 XMN4C VBN VBNC R4N VSSA sg13_lv_nmos w=3.2u l=0.8u
 XMN4 R4N VBN VSSA VSSA sg13_lv_nmos w=0.75u l=2u
+
+* supply decoupling
+* VBP and VBPC must follow VDDA at 1 MHz, or the tail and PMOS source currents carry the
+* supply ripple into the output common mode. What VBP misses is about its capacitance to
+* ground (near 0.1 pF) over its capacitance to VDDA, so VBP gets 20 pF, 115.5 um square
+* (13340 um2). VBPC is less sensitive and gets 5 pF, 57.74 um square (3334 um2).
+XCD1 VBP VDDA cap_cmim w=115.5u l=115.5u
+XCD2 VBPC VDDA cap_cmim w=57.74u l=57.74u
+
+* fast charge while TIE is high
+* With the decoupling the lines would take about 3 us to settle from the 1.4 uA branches.
+* While TIE is high (power-down and the first 6 wake-up cycles) and PD is low, a twin of
+* the beta multiplier at 20 times the width and 10 copies of the VBPC branch join the
+* lines. Each runs at the core's current density, so the lines keep their levels when
+* they drop out. Switched off, their PMOS gates sit at VDDA and the NMOS drains are cut
+* off, so they draw nothing.
+XMF1 FASTB TIE VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMF2 FASTB PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMF3 FASTB TIE FS VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMF4 FS PDB FS2 VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMF8 FS2 PDB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMF5 FAST FASTB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMF6 FAST FASTB FI VSSA sg13_lv_nmos w=0.15u l=0.13u
+XMF7 FI FASTB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+
+* twin beta multiplier
+* Its own NB (NBF) keeps the 5 pF of twin sink gates off the core's NB.
+XMP1F NBFD GPF VDDA VDDA sg13_lv_pmos w=20u l=1u ng=20
+XMS1F NBFD FAST NBFS VSSA sg13_lv_nmos w=1u l=0.13u
+XMS1G NBFS FAST NBF VSSA sg13_lv_nmos w=1u l=0.13u
+XMN1F NBF NBF VSSA VSSA sg13_lv_nmos w=160u l=2u ng=40
+XMZF NBF FASTB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMP2F VBP GPF VDDA VDDA sg13_lv_pmos w=20u l=1u ng=20
+XMG1 GPF FAST VBP VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMG2 GPF FASTB VBP VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMG3 GPF FAST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+* three in series for a low leak from the pulled-up VBP in power-down
+XMK1 VBP FAST KP1 VSSA sg13_lv_nmos w=2u l=0.13u
+XMK2 KP1 FAST KP2 VSSA sg13_lv_nmos w=2u l=0.13u
+XMK5 KP2 FAST CF VSSA sg13_lv_nmos w=2u l=0.13u
+XMN2F CF NBF RSF VSSA sg13_lv_nmos w=640u l=2u ng=160
+* The 28 uA through XMK1, XMK2 and XMK5 drops about 0.24 V, and the lower drain voltage
+* costs XMN2F about 9% of its current, so R1F is 20 times R1 less 10% (weff is w + 6 nm).
+XR1F RSF VSSA VSSA rppd w=11.3u l=80u b=0
+
+* VBPC copies
+XMP5F VBPC GCF VDDA VDDA sg13_lv_pmos w=5.5u l=2u ng=10
+XMG4 GCF FAST VBPC VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMG5 GCF FASTB VBPC VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMG6 GCF FAST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
+XMK3 VBPC FAST KC1 VSSA sg13_lv_nmos w=2u l=0.13u
+XMK4 KC1 FAST KC2 VSSA sg13_lv_nmos w=2u l=0.13u
+XMK6 KC2 FAST PCF VSSA sg13_lv_nmos w=2u l=0.13u
+XMN5F PCF NBF VSSA VSSA sg13_lv_nmos w=80u l=2u ng=20
+
+* start-up kick
+* With both NB lines still low the copies pull the lines down too weakly. While FAST is
+* high and eight units of the line's PMOS carry less than two weak long NMOS in series,
+* the copies' drains are pulled to VSSA. The kick ends some tens of mV above the final
+* level, and the copies settle the rest.
+* The sense devices hang from a header that is off in power-down, for their leakage.
+XMQ0 KS FASTB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
+XMQ1 KP VBP KS VDDA sg13_lv_pmos w=8u l=1u ng=8
+XMQ2 KP FAST KPS VSSA sg13_lv_nmos w=0.15u l=10u
+XMQ15 KPS FAST VSSA VSSA sg13_lv_nmos w=0.15u l=10u
+XMQ3 KPU KP VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMQ4 KICKP FASTB KPU VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMQ5 KICKP KP VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMQ6 KICKP FASTB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMQ7 CF KICKP VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMQ8 KC VBPC KS VDDA sg13_lv_pmos w=4.4u l=2u ng=8
+XMQ9 KC FAST KCS VSSA sg13_lv_nmos w=0.15u l=10u
+XMQ16 KCS FAST VSSA VSSA sg13_lv_nmos w=0.15u l=10u
+XMQ10 KCU KC VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMQ11 KICKC FASTB KCU VDDA sg13_lv_pmos w=0.15u l=0.5u
+XMQ12 KICKC KC VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMQ13 KICKC FASTB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+XMQ14 PCF KICKC VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 
 * power-down clamps
 XMC1 VBP PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u

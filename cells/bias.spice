@@ -15,9 +15,15 @@ XMP2 CORE VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 XMS2 VBP PD CORE VBP sg13_lv_pmos w=8u l=1u ng=2
 * weak inversion, K = 4
 XMN1 NB NB VSSA VSSA sg13_lv_nmos w=8u l=2u ng=2
-XMN2 CORE NB RS VSSA sg13_lv_nmos w=32u l=2u ng=8
-* about 41 kohm, sets 1.4 uA per branch at tt
-XR1 RS VSSA VSSA rppd w=0.5u l=80u b=0
+XMN2 CD NB RS VSSA sg13_lv_nmos w=32u l=2u ng=8
+* The twin below reaches VBP through a three-device link. These repeat the link at a
+* twentieth of its W/L, so that XMN2 and its copies sit at nearly the same drain voltage,
+* which sets their current to within a few percent.
+XMD1 CORE PDB CD1 VSSA sg13_lv_nmos w=0.15u l=0.195u
+XMD2 CD1 PDB CD2 VSSA sg13_lv_nmos w=0.15u l=0.195u
+XMD3 CD2 PDB CD VSSA sg13_lv_nmos w=0.15u l=0.195u
+* about 39 kohm, sets 1.4 uA per branch at tt
+XR1 RS VSSA VSSA rppd w=0.5u l=75.7u b=0
 
 * start-up
 * MU1 injects from the VBP branch into NB while ST is high; MU3 pulls ST low once NB is up.
@@ -97,9 +103,9 @@ XMK1 VBP FAST KP1 VSSA sg13_lv_nmos w=2u l=0.13u
 XMK2 KP1 FAST KP2 VSSA sg13_lv_nmos w=2u l=0.13u
 XMK5 KP2 FAST CF VSSA sg13_lv_nmos w=2u l=0.13u
 XMN2F CF NBF RSF VSSA sg13_lv_nmos w=640u l=2u ng=160
-* The 28 uA through XMK1, XMK2 and XMK5 drops about 0.24 V, and the lower drain voltage
-* costs XMN2F about 9% of its current, so R1F is 20 times R1 less 10% (weff is w + 6 nm).
-XR1F RSF VSSA VSSA rppd w=11.3u l=80u b=0
+* 20 times R1 less 5%, because the link drops a little more than XMD1 to XMD3 (weff is
+* w + 6 nm)
+XR1F RSF VSSA VSSA rppd w=10.62u l=75.7u b=0
 
 * VBPC copies
 XMP5F VBPC GCF VDDA VDDA sg13_lv_pmos w=5.5u l=2u ng=10

@@ -151,7 +151,9 @@ run that covers it.
        currents rippled and the output common mode reached the summing nodes
        through Cf, where the 25 fF electrode difference read it as signal.
      - Blocks the PSRR row
-     - PSRR_FIX
+     - VBP takes 20 pF of MIM to VDDA and VBPC 5 pF. While TIE is high, a
+       twin of the beta multiplier at 20 times its width and a start-up kick
+       charge them, so start-up stays within 2 us. The OTA tail is 88/2 um.
      - ``psrr`` bench, 10 mismatch samples at every corner, with the
        extracted OTA; every attempt is in ``doc/design_notes.rst``
    * - 3.2
@@ -160,7 +162,11 @@ run that covers it.
        the auto-zero term read 0.126 to 0.134 fF where the frozen charge
        gives 0.155 to 0.161 fF, and the total sat near 0.19 fF.
      - Figure wrong, row at its edge
-     - NOISE_FIX
+     - The bench measures the frozen charge as the S_az current, through
+       0 V meters between the OTA outputs and swnet, integrated into 1 F,
+       and weights its low-frequency part by 1 - cos 2 pi f T (T = 1.75 us).
+       The input pair is 48/0.5 um in place of 80/0.5 um. The aimed 10%
+       margin was not reached: the trials are in ``doc/design_notes.rst``.
      - ``noise`` bench at every corner, 85 C, with its kT/C check of a lone
        switch and capacitor; ``tests/test_measure.py`` and
        ``tests/test_post.py``
@@ -170,7 +176,8 @@ run that covers it.
        common-mode crossover, which a 3-sigma threshold shift moves lower.
      - Risks the common-mode stability row
      - The four control-node switches and the tie are 2 um wide.
-     - ``stability`` bench at every corner; STAB10
+     - ``stability`` bench at every corner; one run of it with 10 mismatch
+       samples at slow_cold, recorded in ``doc/design_notes.rst``
    * - 3.4
      - The stability and noise benches instantiated ota_core and ota_cmfb
        directly, so once the OTA is drawn they would have stayed on the
@@ -187,20 +194,28 @@ run that covers it.
      - The offset figure and the amplify noise term divided by the nominal
        10 mV/fF, which is 2.4% low at tt and 7% at slow_cold.
      - Figure wrong
-     - OFFSET_FIX
+     - The offset deck adds a third conversion at +25 fF and divides by the
+       gain between the two. The amplify noise term divides by an AC charge
+       gain of the same run.
      - ``offset`` bench, 30 samples at tt; ``tests/test_post.py``
    * - 3.6
      - PRE drove P1D without the P2 interlock, so at a power-down in
        phase 2, P1D closed 1 to 2 ns before P2 opened, shorting VBH to VSSA
        and VOCM to the outputs.
      - Kicks the shared references
-     - INTERLOCK_FIX
-     - ``phasegen_tr`` bench, PD edge in phase 2 at fast_hot
+     - PRE reaches P1D through a NOR with P2_LATE, so P1D closes only once
+       P2 has opened.
+     - ``phasegen_tr`` bench, PD edge in phase 2 at every corner
+       (``gap_pd_p2_p1d_ns``)
    * - 3.7
      - The supply response at slow_cold was not sinusoidal in the PSRR
        waveform (sample 1, held amplify phase), unlike tt and fast_hot.
      - Margin unknown
-     - SLOWCOLD_FIX
+     - Explained, not fixed. The high output at 0.72 V leaves the PMOS
+       cascode on OP 36 to 56 mV of saturation margin at 1.08 V, and that
+       margin moves with the ripple. The 1 MHz fit is not hurt, and
+       slow_cold is the best PSRR corner. A wider cascode only moves the
+       margin to the source below it.
      - ``psrr`` bench at slow_cold; ``doc/design_notes.rst``
    * - 3.8
      - ``signoff/chemcap.toml`` and ``doc/design_notes.rst`` still said that

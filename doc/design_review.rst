@@ -82,8 +82,9 @@ Findings of the first review
      - Every sequencer output, PDANA included, enters phasegen through a level
        shifter on VDDA.
      - ``phasegen_tr`` bench run with VDDD at 1.08 V at the fast corner and at
-       1.32 V at the slow corner; the channel-level crossing run of the
-       ``wake`` bench is pending (see ``signoff/pending``)
+       1.32 V at the slow corner; the ``wake`` bench at fast_hot and
+       slow_cold with VDDD at 1.08 V against VDDA at 1.32 V and the reverse
+       (``make crossings``, results in ``doc/crossings.rst``)
    * - 8
      - Power-down at the fast corner and 85 C. A static driver always has one
        device off, so the phase generator's 40 nA cannot come from long PMOS
@@ -93,6 +94,18 @@ Findings of the first review
        phase generator.
      - ``wake`` bench (channel power-down current at every corner);
        ``phasegen_tr`` bench prints the phase generator's own share
+   * - 9
+     - Noise at 85 C, found after the first cut was built. The budget took
+       the summing-node capacitance as C_b + Cf + wiring, about 350 fF, and
+       left out the gate of the input pair that finding 4 made large (about
+       0.29 pF), so the charge that S_az freezes was underestimated and the
+       total sat near 0.19 fF.
+     - Removes the noise margin
+     - The summing-node capacitance counts every capacitance on the node, and
+       the input pair is cut to 48/0.5 um within the offset margin (case 3.2
+       below).
+     - ``noise`` bench, which measures the frozen charge on the whole node
+       and checks the method against a lone switch and capacitor (kT/C)
 
 Cases of the second review
 --------------------------

@@ -28,7 +28,7 @@ Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid
 .control
 set num_threads=1
 save time v(outp) v(outn) v(valid) v(trk) v(vddd)
-tran 2n 25.8u 0 5n
+tran 2n 25.8u 0 20n
 let vout = v(outp) - v(outn)
 let vddd = v(vddd)
 let valid = v(valid)

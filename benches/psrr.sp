@@ -27,7 +27,7 @@ Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid
 .control
 set num_threads=1
 save time v(xbed.xdut.op) v(xbed.xdut.on) v(sh) v(hold) v(vdda) v(vddd)
-tran 2n 19.5u 0 5n
+tran 2n 19.5u 0 20n
 let vdiff = v(xbed.xdut.op) - v(xbed.xdut.on)
 let vdda = v(vdda)
 let vddd = v(vddd)

@@ -573,3 +573,44 @@ OTA schematic is now one subcircuit, so its inner nets (FN, TS, CAP and the
 rest) carry the same names in the schematic and in the extraction, and the
 holds reach both (a ``signoff sim`` test deck at tt with the layout key, no
 warning).
+
+Channel runs with the extracted OTA took too long
+-------------------------------------------------
+
+The first whole ``signoff run signoff/chemcap.toml`` with the extracted OTA
+took 27 minutes on 8 cores (197 core-minutes), against 11 minutes before. The
+extraction has one device for each finger, 203 in the OTA in place of 41, and
+an offset run now simulates three conversions (about 215 s each on one core).
+The channel decks had a 5 ns maximum time step, which held the step far below
+what the clock edges and the 1 MHz ripple need. With 20 ns the figures of
+copies of the decks (``signoff sim`` of each copy, extracted OTA) stay put,
+and each run is faster:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - Figure at 5 ns
+     - Figure at 20 ns
+     - Run time, 5 ns to 20 ns
+   * - offset, tt, nominal
+     - 0.000594 fF
+     - 0.000588 fF
+     - 214 s to 149 s
+   * - psrr, fast_hot, nominal
+     - 53.79 dB
+     - 53.83 dB
+     - 100 s to 77 s
+   * - steps, fast_hot
+     - 10.3455 mV/fF, fit 0.320296 fF
+     - 10.3455 mV/fF, fit 0.320301 fF
+     - 428 s to 268 s
+   * - wake, fast_hot
+     - 50.08 nA, 4.375 us
+     - 50.08 nA, 4.375 us
+     - 187 s to 156 s
+
+The four channel decks now run with a 20 ns maximum step. Merging the
+extraction's parallel fingers into one device each would cut the offset run
+by a further third (143 s at 5 ns), but would need an extracted netlist of our
+own in place of signoff's, so it was not taken.

@@ -584,7 +584,9 @@ an offset run now simulates three conversions (about 215 s each on one core).
 The channel decks had a 5 ns maximum time step, which held the step far below
 what the clock edges and the 1 MHz ripple need. With 20 ns the figures of
 copies of the decks (``signoff sim`` of each copy, extracted OTA) stay put,
-and each run is faster:
+and each run is faster. The 5 ns times of steps and wake come from the whole
+run, under an 8-way load, and the others from copies run side by side, three
+to five at a time:
 
 .. list-table::
    :header-rows: 1

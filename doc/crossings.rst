@@ -9,9 +9,10 @@ network has no bench of its own and is run with the OTA in the stability and
 noise benches. Where VDDD and VDDA differ, the channel's wake bench runs too,
 because its power-down current row rests on the level shifters.
 
-Every figure here is from the schematic (no layout is drawn), one run per bench
-with no mismatch, and comes from ``make crossings`` (``CROSSING_JOBS=2``), which
-calls ``signoff sim`` once for each case:
+Every figure here comes from one run per bench with no mismatch, with the OTA
+extracted from its layout and the other blocks from their schematics. They come
+from ``make crossings CROSSING_JOBS=8`` on the design as committed with the
+decoupled bias, which calls ``signoff sim`` once for each case:
 
 .. list-table::
    :header-rows: 1
@@ -68,31 +69,31 @@ Rows of the specification, judged by ``signoff sim`` (all met):
      - wakeup (us, max 5)
      - pd_current (nA, max 100)
    * - slow_cold
-     - 1.971
-     - 83.4
-     - 59.2
+     - 1.473
+     - 81.1
+     - 60.7
      - 0.188
      -
      -
    * - fast_hot_1v08
-     - 1.487
-     - 74.6
-     - 74.9
-     - 0.188
+     - 1.293
+     - 73.7
+     - 73.2
+     - 0.185
      -
      -
    * - ss_bcs
-     - 1.908
-     - 82.6
-     - 57.1
-     - 0.180
+     - 1.349
+     - 80.1
+     - 59.0
+     - 0.179
      -
      -
    * - ff_wcs
-     - 1.382
-     - 78.5
-     - 79.0
-     - 0.191
+     - 1.292
+     - 77.1
+     - 77.1
+     - 0.188
      -
      -
    * - fast_hot_vdda_1v08_vddd_1v32
@@ -101,30 +102,30 @@ Rows of the specification, judged by ``signoff sim`` (all met):
      -
      -
      - 4.375
-     - 38.6
+     - 41.1
    * - fast_hot_vdda_1v32_vddd_1v08
      -
      -
      -
      -
      - 4.375
-     - 47.3
+     - 50.1
    * - slow_cold_vdda_1v08_vddd_1v32
      -
      -
      -
      -
      - 4.375
-     - 0.97
+     - 1.04
    * - slow_cold_vdda_1v32_vddd_1v08
      -
      -
      -
      -
      - 4.375
-     - 1.47
+     - 1.56
 
-Block figures that no row judges:
+Block figures that no row of ``signoff/chemcap.toml`` judges:
 
 .. list-table::
    :header-rows: 1
@@ -139,36 +140,36 @@ Block figures that no row judges:
      - T&H gain
      - T&H settling (ns)
    * - slow_cold
-     - 76.7
-     - 15.2
-     - 67.5
+     - 76.8
+     - 14.8
+     - 65.9
      - 2.04
-     - 2.91
-     - 0.67
+     - 2.93
+     - 0.40
      - 0.980
      - 522
    * - fast_hot_1v08
      - 67.3
-     - 20.7
-     - 118.9
-     - 1.43
+     - 20.0
+     - 119.6
+     - 1.44
      - 2.05
-     - 22.0
+     - 21.7
      - 0.979
      - 76
    * - ss_bcs
-     - 75.6
-     - 21.3
-     - 83.0
-     - 1.84
+     - 75.8
+     - 20.6
+     - 80.8
+     - 1.88
      - 2.72
-     - 0.68
+     - 0.40
      - 0.979
      - 428
    * - ff_wcs
-     - 71.3
-     - 15.5
-     - 104.6
+     - 71.2
+     - 15.2
+     - 106.4
      - 1.14
      - 1.59
      - 28.3
@@ -178,8 +179,8 @@ Block figures that no row judges:
      -
      -
      -
-     - 1.45
-     - 2.05
+     - 1.44
+     - 2.04
      - 22.0
      -
      -
@@ -198,7 +199,7 @@ Block figures that no row judges:
      -
      - 2.09
      - 2.93
-     - 0.68
+     - 0.69
      -
      -
    * - slow_cold_vdda_1v32_vddd_1v08
@@ -218,25 +219,24 @@ VDDD.
 What to watch
 -------------
 
-Every row holds at every crossing. Three figures sit close to their limits or
-targets:
+Every row of ``signoff/chemcap.toml`` holds at every crossing. The OTA's
+open-loop gain does not: it falls to 67.3 dB at fast_hot with VDDA at 1.08 V,
+below the 70 dB of the a0 row of ``signoff/ota.toml``, which runs only at the
+three sign-off corners. Its cause was not analysed, and it was not mended and stands in
+``signoff/pending`` (``crossing_ota_a0``). The gain and PSRR rows of the
+channel at that case were not run, since the channel benches are not among the
+shortest benches.
 
-- Start-up takes 1.971 us at slow_cold and 1.908 us at ss_bcs against the 2 us
-  row.
-- The OTA's open-loop gain falls to 67.3 dB at fast_hot with VDDA at 1.08 V,
-  below the 70 dB that the OTA was sized for (no row judges it). The gain and
-  PSRR rows at that case were not run, since the channel benches are not among
-  the shortest benches.
-- Noise reaches 0.191 fF at ff_wcs, the highest of all cases, against 0.2 fF.
+The start-up margin is wider than in the first crossing run (1.971 us at
+slow_cold), because the decoupled bias charges its lines through a fast-charge
+twin while TIE is high. Noise is highest at slow_cold and ff_wcs (0.188 fF)
+against 0.2 fF.
 
-One case failed at first. The phasegen bench at slow_cold with VDDA at 1.32 V
-and VDDD at 1.08 V did not find its operating point ("Transient op failed,
-timestep too small", gmin and source stepping failed as well). The same deck
-with the phase generator as it was before the PRE interlock needed the
-transient start-up there too, and got through. The deck now sets the
-power-down levels of the interlock nodes with ``.nodeset``, and that case was
-rerun alone with the command in the table. The other cases ran before the
-``.nodeset`` was added.
+One case failed at first, in the run before the bias was decoupled. The
+phasegen bench at slow_cold with VDDA at 1.32 V and VDDD at 1.08 V did not find
+its operating point ("Transient op failed, timestep too small", gmin and source
+stepping failed as well). The deck now sets the power-down levels of the PRE
+interlock nodes with ``.nodeset``, and every case above ran with it.
 
 Not run at the crossings: the channel benches steps, offset and psrr, the
 mismatch samples, and the crossing of VDDD against VDDA at tt.

@@ -19,8 +19,8 @@ with a wake-up of a few microseconds.
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `cells/bias.spice` | beta multiplier on rppd, start-up, power-down, half-circuit replica for VCMB |
-| ota | `cells/ota.spice` | PMOS-input folded cascode, regulated NMOS cascodes, dual-reference SC CMFB (`ota_core`, `ota_cmfb`) |
+| bias | `cells/bias.spice` | beta multiplier on rppd, start-up, power-down, VBP and VBPC decoupled to VDDA (20 and 5 pF) with a fast-charge twin while TIE is high, half-circuit replica for VCMB |
+| ota | `cells/ota.spice`, `layout/ota.tcl` | PMOS-input folded cascode, regulated NMOS cascodes, dual-reference SC CMFB; drawn in Magic (`doc/ota_layout.rst`) |
 | swnet | `cells/swnet.spice` | S_pre, S_sh, S_bh, S_bl, S_az, S_fr, S_fo per side, C_b = 250 fF, Cf = 60 fF |
 | phasegen | `cells/phasegen.spice` | VDDD to VDDA level shifters, non-overlap generator, switch drivers |
 | tnh | `cells/tnh.spice` | bottom-plate T&H, C_h = 3 pF per side, outputs on the bottom plates |
@@ -29,69 +29,68 @@ with a wake-up of a few microseconds.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), printed by
-the whole `signoff run signoff/chemcap.toml` of `.ci/run` on a fresh clone,
-which ended SIGNOFF OPEN. The benches run at tt (1.2 V, 27 C), slow_cold (ss,
-1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the noise bench runs at 85 C at
-each corner.
+Every figure below was printed by the whole `signoff run` of `.ci/run` on a
+fresh clone of main, at the commit "Design notes: say under which load the
+run times were taken". The OTA is simulated extracted from its layout in every
+bench, and the other blocks from their schematics. signoff's own
+table calls these figures "schematic", because only one block is drawn. The
+benches run at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff,
+1.32 V, 85 C), and the noise bench runs at 85 C at each corner.
+`signoff/chemcap.toml` ended SIGNOFF OPEN, open only on the model and flow
+rows, which are not built yet and stand in `signoff/pending`. That clone had
+no lock folder beside it, so the lock check printed N/A there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| gain | 8.5 to 11.5 mV/fF | 9.76 | 9.27 | 10.27 | steps |
-| function_tt | at most 2.0 fF | 1.13 | - | - | steps |
-| function | at most 0.5 fF | 0.273 | 0.253 | 0.294 | steps |
-| power | at most 240 uW | 121.0 | - | - | steps |
+| gain | 8.5 to 11.5 mV/fF | 9.77 | 9.26 | 10.35 | steps |
+| function_tt | at most 2.0 fF | 1.12 | - | - | steps |
+| function | at most 0.5 fF | 0.283 | 0.256 | 0.320 | steps |
+| power | at most 240 uW | 121.9 | - | - | steps |
 | wakeup | at most 5 us | 4.375 | 4.375 | 4.375 | wake |
-| pd_current | at most 100 nA | 2.22 | 0.89 | 45.7 | wake |
-| noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.185* | 0.188* | 0.184* | noise |
-| stability_dm | at least 60 deg | 78.3 | 75.1 | 70.9 | stability |
-| stability_cm | at least 45 deg | 74.5 | 56.4 | 73.8 | stability |
-| startup | at most 2 us | 1.05 | 1.27 | 0.79 | startup |
-| offset, 30 samples, mean +/- 3 sigma | +/-2.5 fF | -1.96 to +1.45* | - | - | offset |
-| psrr, 10 samples a corner | at least 45 dB | 35.9 to 39.8, missed | 39.7 to 44.5, missed | 34.1 to 38.6, missed | psrr |
+| pd_current | at most 100 nA | 2.8 | 1.0 | 50.1 | wake |
+| noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.184 | 0.188 | 0.181 | noise |
+| stability_dm | at least 60 deg | 81.5 | 81.1 | 74.3 | stability |
+| stability_cm | at least 45 deg | 77.8 | 60.7 | 76.2 | stability |
+| startup | at most 2 us | 1.34 | 1.47 | 1.16 | startup |
+| psrr, worst to best of 10 samples | at least 45 dB | 54.8 to 61.4 | 59.1 to 69.0 | 52.1 to 56.4 | psrr |
+| offset, 30 samples, mean +/- 3 sigma | +/-2.5 fF | -1.68 to +1.53 | - | - | offset |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | - | - | logic |
 
-The figures marked * come from later `signoff sim` runs, made after the noise
-bench began to measure the charge that S_az freezes and the offset bench began
-to divide by its own measured gain (`signoff sim signoff/chemcap.toml noise
---corner C -j1` at each corner, and `signoff sim signoff/chemcap.toml offset
---corner tt --samples 30 -j2`). `doc/design_notes.rst` describes both. The
-noise row holds, but without the 10% margin we aim for.
+The PSRR stretch row (55 dB) is missed at tt and fast_hot: 7 of the 30 samples
+lie below 55 dB, the worst at 52.1 dB (fast_hot sample 8). The noise row holds, but without the 10% margin that we aimed for. The trials are in
+`doc/design_notes.rst`.
+
+`signoff/ota.toml` signs off the drawn OTA alone. It ended SIGNOFF PASS, with
+no KLayout DRC error, an LVS match, the capacitance-only extraction
+(755 fF of wiring, 26,922 um2) and the planted layout fault caught by LVS. Its
+one row, on the extracted OTA with the bias schematic as the bench's fixture:
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| a0, OTA open-loop gain at 10 Hz | at least 70 dB | 77.7 | 76.8 | 70.6 | ota_ol |
+
+The planted circuit fault (`tests/faults/baseline_cap_decade.patch`, the
+P-side baseline capacitor typed a decade wide) is caught by the noise row.
 
 The crossings of the corners (slow and cold, fast and hot at 1.08 V, passives
 against transistors, VDDD against VDDA) are run by `make crossings` outside CI,
-and `doc/crossings.rst` records them. Every row holds there.
+and `doc/crossings.rst` records them. Every row of the channel holds there.
+The OTA's open-loop gain falls to 67.3 dB at fast_hot with VDDA at 1.08 V,
+which stands in `signoff/pending`.
 
-The PSRR row is missed and stands in `signoff/pending`, with its cause (VBP
-tracks VDDA to only 93% at 1 MHz) and the fixes tried; see
-`doc/design_notes.rst`. The model and flow rows are not built yet and stand
-there too.
-
-The steps bench at tt reads the staircase -25, -12.5, 0, +12.5, +25, -25 fF as
--248.0, -123.0, 0.0, +120.5, +238.7 and -248.3 mV. The block benches, run with
-`signoff sim` outside the whole run, give at tt an OTA open-loop gain of
-79.0 dB and 21.8 MHz of unity-gain bandwidth at 90.5 uA, and over 30 mismatch
-samples an OTA input offset of 0.80 mV sigma (`ota_ol`); a T&H gain of 0.979
-and 110 ns tracking settling (`tnh_tr`); and non-overlap gaps of at least
-1.35 ns at tt. With the supplies crossed, `phasegen_tr` gives gaps of at least
-1.02 ns and 27.5 nA of phase generator leakage in power-down at fast_hot with
-VDDD at 1.08 V, and gaps of at least 2.09 ns at slow_cold with VDDD at 1.32 V.
-
-Benchmark figures, not gates: the whole `.ci/run` took 673 s on 8 cores, of
-which `signoff run` took 666 s. Wall time of each ngspice run inside it, one
-thread each under the 8-way load: steps 251 to 331 s, wake 115 to 135 s, an
-offset sample 49 to 64 s, a PSRR sample 49 to 80 s, stability 5 to 7 s, noise
-and startup 3 to 4 s.
+Benchmark figures, not gates: the whole `.ci/run` took 1175 s on 8 cores.
+The longest ngspice runs inside it, one thread each under the 8-way load, are
+the offset samples (three conversions each) and the steps bench.
 
 ## Setup and run
 
 The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the
-project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off.
+Verilog, Magic, Netgen and KLayout, Python 3 with the packages in
+`requirements.txt`, and `signoff`, the project's sign-off tool. Only a last
+line of SIGNOFF PASS from `signoff run` is signed off.
 
 ```
-python3 -m pip install -r requirements.txt && make rtl
+python3 -m pip install -r requirements.txt && make rtl layout
 make sim BENCH=steps CORNER=tt
 ```
 
@@ -102,9 +101,10 @@ readings. The tests run with
 make test
 ```
 
-and `.ci/run` installs the tools, builds, tests and runs
-`signoff run signoff/chemcap.toml` whole.
+and `.ci/run` installs the tools, builds, draws the OTA, tests and runs
+`signoff run` whole on `signoff/chemcap.toml` and `signoff/ota.toml`.
 
-`make crossings` runs the block benches at the crossed corners (about 14
-minutes on two cores) and fails at the end if any case missed a row or did not
-run.
+`make layout` draws the OTA into `build/layout/ota.gds`, and `make layout-png`
+draws `doc/ota_layout.png` from it. `make crossings` runs the block benches at
+the crossed corners (29 minutes with `CROSSING_JOBS=8`) and fails at the end
+if any case missed a row or did not run.

@@ -57,7 +57,8 @@ no lock folder beside it, so the lock check printed N/A there.
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | - | - | logic |
 
 The PSRR stretch row (55 dB) is missed at tt and fast_hot: 7 of the 30 samples
-lie below 55 dB, the worst at 52.1 dB (fast_hot sample 8). The noise row holds, but without the 10% margin that we aimed for. The trials are in
+lie below 55 dB, the worst at 52.1 dB (fast_hot sample 8). The noise row
+holds, but without the 10% margin that we aimed for. The trials are in
 `doc/design_notes.rst`.
 
 `signoff/ota.toml` signs off the drawn OTA alone. It ended SIGNOFF PASS, with

@@ -231,14 +231,20 @@ def worst(values, lowest=True):
 
 # noise
 
-def integrate_density(frequency, density):
-    """rms value of a one-sided amplitude density (unit/sqrt(Hz))."""
+def density_arrays(frequency, density):
+    """A noise density as arrays, refused unless its frequencies rise and it is never negative."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequencies must rise")
     if np.any(density < 0):
         raise MeasureError("negative noise density")
+    return frequency, density
+
+
+def integrate_density(frequency, density):
+    """rms value of a one-sided amplitude density (unit/sqrt(Hz))."""
+    frequency, density = density_arrays(frequency, density)
     return math.sqrt(np.trapezoid(density ** 2, frequency))
 
 
@@ -248,12 +254,7 @@ def integrate_weighted(frequency, density, delay):
     The power density is taken as linear in f between points and the weight is
     integrated exactly over each interval, because the points are far sparser than
     the weight's ripple at high frequency."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequencies must rise")
-    if np.any(density < 0):
-        raise MeasureError("negative noise density")
+    frequency, density = density_arrays(frequency, density)
     if not delay > 0:
         raise MeasureError("the delay must be positive")
     power = density ** 2

@@ -32,6 +32,12 @@ def load(folder, name):
     return measure.read_wrdata(os.path.join(folder, name))
 
 
+def spectrum(folder, name):
+    """Frequency and output noise density of a .noise run that the deck wrote."""
+    data = load(folder, name)
+    return measure.column(data, "frequency"), measure.column(data, "onoise")
+
+
 def load_figures(folder, name, needed):
     figures = measure.read_figures(os.path.join(folder, name))
     missing = [figure for figure in needed if figure not in figures]
@@ -188,27 +194,21 @@ def noise(folder):
         raise MeasureError(f"rppd noise is {ratio:.3f} of 4kTR, so .noise does not see the kit's resistor")
 
     # the charge method on a lone switch and capacitor must give kT/C
-    ktc = load(folder, "noise_ktc.dat")
-    q_ktc = measure.integrate_weighted(measure.column(ktc, "frequency"),
-                                       measure.column(ktc, "onoise"), AMPLIFY_PHASE_S)
+    q_ktc = measure.integrate_weighted(*spectrum(folder, "noise_ktc.dat"), AMPLIFY_PHASE_S)
     ratio = q_ktc / measure.ktc_charge(figures["temp_c"], figures["cktc_f"])
     print(f"lone switch: {ratio ** 2:.3f} of kT/C")
     if not 0.95 < ratio < 1.05:
         raise MeasureError(f"the lone switch freezes {ratio ** 2:.3f} of kT/C, so the charge method is off")
 
     # phi1: differential charge frozen on the summing nodes, less its slow part
-    phi1 = load(folder, "noise_phi1.dat")
-    q_autozero = measure.integrate_weighted(measure.column(phi1, "frequency"),
-                                            measure.column(phi1, "onoise"), AMPLIFY_PHASE_S)
+    q_autozero = measure.integrate_weighted(*spectrum(folder, "noise_phi1.dat"), AMPLIFY_PHASE_S)
     print(f"frozen charge {q_autozero * 1e18:.1f} aC rms, as kT/C of "
           f"{q_autozero ** 2 / (2 * measure.BOLTZMANN * kelvin) * 1e15:.0f} fF a side")
 
     # phi2: held output noise over the charge gain of the same corner
     gain = measure.charge_gain(figures["charge_gain_re"], figures["charge_gain_im"])
     print(f"charge gain {gain * 1e-12:.3f} mV/fF")
-    phi2 = load(folder, "noise_phi2.dat")
-    v_amplify = measure.integrate_density(measure.column(phi2, "frequency"),
-                                          measure.column(phi2, "onoise"))
+    v_amplify = measure.integrate_density(*spectrum(folder, "noise_phi2.dat"))
 
     # electrode precharge, both sides
     q_precharge = math.sqrt(2) * measure.ktc_charge(figures["temp_c"], figures["cel_f"])

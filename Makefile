@@ -17,7 +17,7 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench test sim layout layout-png crossings clean
+TARGETS = rtl logic-bench test sim layout layout-png datasheet crossings clean
 
 .DEFAULT_GOAL := rtl
 .DELETE_ON_ERROR:
@@ -66,6 +66,12 @@ PYTHON ?= python3
 test:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || { echo "make: numpy, scipy and pytest are needed (pip install -r requirements.txt)" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
+
+# Datasheet plots (doc/*.png) from build/, which needs a sign-off run and make records
+# first; this target runs no simulation
+datasheet:
+	@$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || { echo "make: numpy and matplotlib are needed (pip install -r requirements.txt)" >&2; exit 1; }
+	$(PYTHON) doc/plots.py $(BUILD)
 
 # One bench at one corner while designing, e.g. make sim BENCH=steps CORNER=tt
 CONFIG = signoff/chemcap.toml

@@ -35,7 +35,7 @@ NOISE_TERMS = {
     "tnh_ktc": "T&H\nkT/C",
     "total": "total",
 }
-COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange")
+COLORS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange")
 DPI = 100
 MAX_PNG_BYTES = 300 * 1024
 
@@ -293,22 +293,22 @@ def load_noise_budget(build, corners, rows):
 
 # drawing
 
-def colours(corners):
-    return {corner: COLOURS[index % len(COLOURS)] for index, corner in enumerate(corners)}
+def colors(corners):
+    return {corner: COLORS[index % len(COLORS)] for index, corner in enumerate(corners)}
 
 
 def draw_transfer(inputs, corners):
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(7.5, 6.5),
                                              gridspec_kw={"height_ratios": [2, 1]})
-    colour = colours(corners)
+    color_of = colors(corners)
     for corner in corners:
         model = inputs["model"][corner]
         delta, readings, residuals = inputs["steps"][corner]
-        upper.plot(model["delta_c_ff"], model["out_mv"], color=colour[corner], label=f"{corner}, model")
-        upper.plot(delta, readings * 1e3, "o", color=colour[corner], fillstyle="none",
+        upper.plot(model["delta_c_ff"], model["out_mv"], color=color_of[corner], label=f"{corner}, model")
+        upper.plot(delta, readings * 1e3, "o", color=color_of[corner], fillstyle="none",
                    label=f"{corner}, steps bench")
-        lower.plot(model["delta_c_ff"], model["residual_ff"], color=colour[corner])
-        lower.plot(delta, residuals, "o", color=colour[corner], fillstyle="none")
+        lower.plot(model["delta_c_ff"], model["residual_ff"], color=color_of[corner])
+        lower.plot(delta, residuals, "o", color=color_of[corner], fillstyle="none")
     for sign in (1, -1):
         lower.axhline(sign * inputs["limit"], color="grey", linestyle="--", linewidth=0.8)
     lower.text(-SPAN_FF, inputs["limit"], f" function row, {inputs['limit']:g} fF",
@@ -331,17 +331,17 @@ def draw_transfer(inputs, corners):
 def draw_wakeup(inputs, corners):
     figure, (upper, middle, lower) = pyplot.subplots(3, 1, sharex=True, figsize=(7.5, 6.5),
                                                      gridspec_kw={"height_ratios": [3, 1, 1]})
-    colour = colours(corners)
+    color_of = colors(corners)
     release = inputs["runs"][corners[0]]["release"]
     start, end = release - 2e-6, release + 16e-6
     for corner in corners:
         run = inputs["runs"][corner]
         inside = (run["time"] >= start) & (run["time"] <= end)
         time_us = (run["time"][inside] - run["release"]) * 1e6
-        upper.plot(time_us, run["vout"][inside] * 1e3, color=colour[corner], linewidth=1,
+        upper.plot(time_us, run["vout"][inside] * 1e3, color=color_of[corner], linewidth=1,
                    label=f"{corner}, wake-up {run['wake_us']:.3f} us")
-        middle.plot(time_us, run["valid"][inside], color=colour[corner], linewidth=1)
-        lower.plot(time_us, run["pd"][inside], color=colour[corner], linewidth=1)
+        middle.plot(time_us, run["valid"][inside], color=color_of[corner], linewidth=1)
+        lower.plot(time_us, run["pd"][inside], color=color_of[corner], linewidth=1)
     for axis in (upper, middle, lower):
         axis.axvline(0, color="grey", linestyle=":", linewidth=0.8)
         axis.axvline(inputs["limit"], color="grey", linestyle="--", linewidth=0.8)
@@ -359,15 +359,15 @@ def draw_wakeup(inputs, corners):
 
 def draw_psrr(inputs, corners):
     figure, axis = pyplot.subplots(figsize=(7.5, 5))
-    colour = colours(corners)
+    color_of = colors(corners)
     for index, corner in enumerate(corners):
         model = inputs["model"][corner]
-        axis.semilogx(model["freq_hz"], model["psrr_db"], color=colour[corner], label=f"{corner}, model")
+        axis.semilogx(model["freq_hz"], model["psrr_db"], color=color_of[corner], label=f"{corner}, model")
         # spread the corners a little around 1 MHz so that their samples stay apart
         at = PSRR_FREQUENCY_HZ * 1.06 ** (index - (len(corners) - 1) / 2)
         samples = inputs["samples"][corner]
-        axis.plot([at] * len(samples), samples, "o", color=colour[corner], markersize=3, alpha=0.6)
-        axis.plot(at, inputs["worst"][corner], "v", color=colour[corner], markersize=8,
+        axis.plot([at] * len(samples), samples, "o", color=color_of[corner], markersize=3, alpha=0.6)
+        axis.plot(at, inputs["worst"][corner], "v", color=color_of[corner], markersize=8,
                   label=f"{corner}, psrr bench, worst of {len(samples)}: {inputs['worst'][corner]:.1f} dB")
     axis.axhline(inputs["limit"], color="black", linestyle="--", linewidth=0.8)
     axis.axhline(inputs["stretch"], color="grey", linestyle=":", linewidth=0.8)
@@ -387,15 +387,15 @@ def draw_psrr(inputs, corners):
 
 def draw_noise_budget(inputs, corners):
     figure, axis = pyplot.subplots(figsize=(7.5, 5))
-    colour = colours(corners)
+    color_of = colors(corners)
     width = 0.8 / len(corners)
     positions = np.arange(len(NOISE_TERMS))
     for index, corner in enumerate(corners):
         budget = inputs["model"][corner]
         offset = (index - (len(corners) - 1) / 2) * width
         axis.bar(positions + offset, [budget[term] for term in NOISE_TERMS], width,
-                 color=colour[corner], alpha=0.7, label=f"{corner}, model")
-        axis.plot(positions[-1] + offset, inputs["bench"][corner], "D", color=colour[corner],
+                 color=color_of[corner], alpha=0.7, label=f"{corner}, model")
+        axis.plot(positions[-1] + offset, inputs["bench"][corner], "D", color=color_of[corner],
                   markeredgecolor="black",
                   label=f"{corner}, noise bench at 85 C: {inputs['bench'][corner]:.3f} fF")
     axis.axhline(inputs["limit"], color="black", linestyle="--", linewidth=0.8)

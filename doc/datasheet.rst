@@ -1,0 +1,545 @@
+chemcap-readout channel datasheet
+=================================
+
+chemcap-readout reads the coupling capacitance of cells cultured over a
+sensing electrode and gives it as a differential voltage at OUTP and OUTN,
+10 mV per fF over a cell difference of -25 to +25 fF, at 100 kS/s. It runs on
+IHP SG13G2 sg13_lv devices at 1.2 V and sleeps between scans with a wake-up of
+under 5 us.
+
+The channel works by differential charge sharing with baseline cancellation.
+In the auto-zero phase both electrodes are precharged to VPRE (0.95 V, which is
+VICM + 0.6 V) while the OTA sits in unity gain with its inputs at VICM
+(0.35 V). In the amplify phase each electrode is switched onto its summing
+node and delivers 0.6 V times its capacitance. At the same time the bottom
+plate of a 250 fF baseline capacitor on each summing node falls from VBH
+(0.66 V) to ground and takes back 165 fC, which is the charge of 275 fF
+stepped by 0.6 V. That covers the 200 fF of electrode stray, the 50 fF wire
+and the 25 fF of cells that the reference electrode carries, so the summing
+nodes stay near VICM and only the cell difference reaches the 60 fF feedback
+capacitors. The OTA output then moves by 0.6 V over 60 fF, which is 10 mV for each fF of
+difference. A bottom-plate track-and-hold samples it at the end of the amplify
+phase and holds it for the ADC until the next sample. For example, a sensing
+electrode with 25 fF more cells than the reference reads about +240 mV at
+OUTP - OUTN (239 mV at tt in the wake bench).
+
+The baseline capacitors are sized for the electrode of the benches (200 fF
+stray, 50 fF wire, 1 kohm of electrolyte, 25 fF of cells on the reference). A
+different electrode moves the summing nodes away from VICM in the amplify
+phase, which changes the gain as described in the gain budget of the
+architecture.
+
+Block diagram
+-------------
+
+::
+
+   ELS ──┐                  ┌──────────┐          ┌─────┐
+         ├─ swnet ──XP/XN──►│   ota    │──OP/ON──►│ tnh │──OUTP/OUTN──► ADC (50 fF each)
+   ELR ──┘ (C_b, Cf, S_*)   │ SC CMFB  │          └─────┘
+                            └────▲─────┘
+              bias ──VBP..VCMB───┘
+   CLK, PD, HOLD ──► sequencer (VDDD) ──AZ SH TRK PRE PDANA──► phasegen ──► switch gates (VDDA)
+
+The analog blocks are hand-written SPICE subcircuits in ``cells/``, and the top
+cell ``chemcap_channel`` only wires them together. We take them in the
+order the signal passes them, with the support blocks last.
+
+- ``swnet`` holds the electrode switches (S_pre, S_sh), the baseline
+  capacitors with their bottom-plate switches (S_bh, S_bl), the feedback
+  capacitors with their reset and output switches (S_fr, S_fo) and the
+  auto-zero switches (S_az), one set per side.
+- ``ota`` is a PMOS-input folded cascode with regulated NMOS cascodes and a
+  switched-capacitor CMFB with two capacitor pairs. Set A (VICM) is inserted in
+  auto-zero and set B (VOCM) in amplify, and each is refreshed from its
+  reference while the other is in use. The OTA is the one drawn block
+  (``doc/ota_layout.rst``).
+- ``tnh`` has 3 pF per side and gives its output on the bottom plates, which
+  sit at VOCM while it tracks.
+- ``bias`` is a beta multiplier on rppd with a start-up circuit and power-down
+  clamps. VBP and VBPC are decoupled to VDDA for supply rejection, and a
+  fast-charge twin brings them up while TIE is high.
+- ``phasegen`` shifts the sequencer's requests from VDDD to VDDA and makes the
+  non-overlapping switch drives. Every switch that touches a summing node opens
+  before the switches at its far side.
+- The sequencer (``rtl/chemcap_sequencer.sv``) is synthesizable SystemVerilog on
+  VDDD. It is not part of ``chemcap_channel``, and the benches run it in Icarus
+  through d_cosim.
+
+Ports
+-----
+
+``chemcap_channel`` has these ports. The digital inputs come from the
+sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     - VDDA
+     - analog supply, 1.2 V (1.08 to 1.32 V)
+   * - VSSA
+     - ground
+     - VSSA
+     - analog ground
+   * - VDDD
+     - supply
+     - VDDD
+     - input side of the level shifters, 1.08 to 1.32 V, independent of VDDA
+   * - ELS
+     - analog in/out
+     - VDDA
+     - sensing electrode, precharged to VPRE in auto-zero and shared onto XP in amplify
+   * - ELR
+     - analog in/out
+     - VDDA
+     - reference electrode, the same onto XN
+   * - OUTP, OUTN
+     - analog out
+     - VDDA
+     - held output on the T&H bottom plates, common mode VOCM, OUTP - OUTN rises with the sensing electrode's cells, for an ADC load of 50 fF on each
+   * - VPRE
+     - reference in
+     - VDDA
+     - electrode precharge level, 0.95 V
+   * - VICM
+     - reference in
+     - VDDA
+     - summing-node level in auto-zero and CMFB set A, 0.35 V
+   * - VOCM
+     - reference in
+     - VDDA
+     - output common mode in amplify, feedback capacitor reset, CMFB set B and T&H bottom plates while tracking, 0.6 V
+   * - VBH
+     - reference in
+     - VDDA
+     - baseline capacitor bottom plates in auto-zero, 0.66 V
+   * - AZ
+     - digital in
+     - VDDD
+     - auto-zero request (phase 1)
+   * - SH
+     - digital in
+     - VDDD
+     - amplify request (phase 2, charge sharing)
+   * - TRK
+     - digital in
+     - VDDD
+     - T&H track request, its falling edge is the sample
+   * - PRE
+     - digital in
+     - VDDD
+     - high in power-down and in the first 6 wake-up cycles, closes S_pre, S_bh and S_fr once phase 2 is open, ties the CMFB control node to VCMB and runs the bias fast charge (TIE)
+   * - PDANA
+     - digital in
+     - VDDD
+     - analog power-down, asynchronous
+
+The benches drive each reference from an ideal source through 1 kohm with
+10 pF of decoupling to ground. The figures below hold for references of that
+kind.
+
+The sequencer has these ports, all on VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 4 MHz clock, one conversion is 40 cycles
+   * - RST_N
+     - in
+     - asynchronous reset, active low, acts as PD while low
+   * - PD
+     - in
+     - power-down, asynchronous when asserted, synchronized by two flops when released
+   * - HOLD
+     - in
+     - test input, keeps the amplify phase with TRK asserted while high (tie low in use)
+   * - AZ, SH, TRK, PRE
+     - out
+     - phase requests to ``chemcap_channel``, registered on the rising clock edge
+   * - PD_ANA
+     - out
+     - PD or reset, combinational, so it follows PD with the clock stopped (PDANA at the channel)
+   * - VALID
+     - out
+     - the held sample may be read by the ADC
+
+Operating sequence
+------------------
+
+A conversion is 40 cycles of the 4 MHz clock (10 us), counted from the sample
+edge. The sequencer decodes each request from its next state, so every
+request changes on a clock edge and never glitches. phasegen adds the
+non-overlap gaps of a few gate delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Requests
+     - Switches closed
+     - T&H
+   * - Auto-zero (phase 1)
+     - 0 to 32 (8.25 us)
+     - AZ
+     - S_az, S_fr, S_pre, S_bh, CMFB set A
+     - holds
+   * - Amplify (phase 2)
+     - 33 to 39 (1.75 us)
+     - SH, and TRK from cycle 35
+     - S_sh, S_bl, S_fo, CMFB set B
+     - holds, then tracks in cycles 35 to 39
+   * - Sample
+     - end of cycle 39
+     - TRK falls
+     - the T&H bottom-plate switch opens first, then its input switch, and the hold switch shorts the top plates
+     - holds
+
+VALID is high in cycles 2 to 33, so the ADC has 8 us in every 10 us period
+to read the sample. It rises 0.5 us after the sample edge and falls at the
+end of the first amplify cycle, one cycle before the T&H tracks again. While
+TRK is high OUTP and OUTN both sit at VOCM, which is why the wake-up figure
+shows the output at zero shortly before each new sample.
+
+The wake-up conversion is shorter. The release of PD passes the two-flop
+synchronizer, and the counter then starts at cycle 25. Times below run from
+the first rising clock edge that sees PD low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake-up step
+     - Cycles
+     - Time (us)
+     - What happens
+   * - Synchronizer
+     - none
+     - 0 to 0.5
+     - the bias starts as soon as PD falls, the requests stay as in power-down
+   * - Auto-zero, CMFB tied
+     - 25 to 30
+     - 0.5 to 2.0
+     - PRE and AZ high, both CMFB pairs precharge from the running bias, the control node stays on VCMB
+   * - Auto-zero
+     - 31 and 32
+     - 2.0 to 2.5
+     - PRE low, set A inserted
+   * - Amplify
+     - 33 to 39
+     - 2.5 to 4.25
+     - SH, and TRK from cycle 35 (3.0 us)
+   * - First sample
+     - end of 39
+     - 4.25
+     - VALID rises 0.5 us later, in cycle 2 of the first full conversion
+
+The first held sample is therefore due at most 4.5 us after PD falls. HOLD
+stops the counter at cycle 39 while it is high, so the channel stays in the
+amplify phase with the T&H tracking. The PSRR bench uses it to watch the
+output over several periods of the ripple.
+
+Power modes
+-----------
+
+In the active mode the channel converts continuously. PD (or RST_N low) sets
+PD_ANA at once, without a clock, and clears the phase requests with PRE high.
+The bias then pulls every gate line to its rail, the OTA's folding nodes are
+clamped to VSSA, and phasegen holds phase 1 and phase 2 off and closes S_pre,
+S_bh and S_fr, so the electrodes sit at VPRE. The CMFB control node is tied
+to VCMB. The T&H keeps its last sample through power-down, but VALID is low
+and the output must not be read. On release the sequence above runs and VALID rises with the
+first good sample.
+
+The figures come from the steps and wake benches of the whole ``.ci/run`` on a
+fresh clone of main at the commit "Noise post: one helper reads the three
+.noise spectra". They are transistor-level runs with the OTA extracted from its
+layout and the other blocks from their schematics, one run per corner and no
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench
+   * - Active
+     - VDDA power at 100 kS/s (uW)
+     - 121.9
+     - 79.1
+     - 193.9
+     - steps
+   * - Power-down
+     - VDDA current, clock stopped (nA)
+     - 2.8
+     - 1.0
+     - 50.1
+     - wake
+   * - Wake-up
+     - PD release to the first held sample within 1% of the final one (us)
+     - 4.375
+     - 4.375
+     - 4.375
+     - wake
+   * - Wake-up
+     - bias start-up to 95% of its current (us)
+     - 1.34
+     - 1.47
+     - 1.16
+     - startup
+
+The active power is judged at tt only (at most 240 uW). The slow_cold and
+fast_hot figures are printed by the steps bench but judged by no row. The
+power-down row (at most 100 nA) counts VDDA alone. The sequencer sits on VDDD,
+and its leakage at the fast corner comes from the routed netlist and the fast
+Liberty of the kit, written by ``make flow`` and printed by the flow bench
+(see `Sequencer implementation`_).
+
+The wake-up time is the same at every corner because the clock sets it. In the
+wake bench PD falls at 21.0 us and the first clock edge that sees it low comes
+0.125 us later, so the first sample is held 4.375 us after the release and is
+already within 1% of the final one. The bias reaches 95% of its current within
+1.47 us at every corner (startup bench), while the tied auto-zero cycles last
+until 2.125 us after the release.
+
+.. figure:: wakeup.png
+
+   Wake-up at +25 fF, drawn by ``doc/plots.py`` from the wake bench of the
+   whole ``.ci/run`` at the commit named above (tt, slow_cold and fast_hot,
+   one run each, transistors with the extracted OTA). Time runs from the
+   release of PD at 21 us. The dashed line is the 5 us limit. The output
+   before the release is the sample held through power-down.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs
+passives and VDDD 1.08 V) and fast_hot (ff, 1.32 V, 85 C, bcs passives and
+VDDD 1.32 V). The noise bench runs at 85 C at each corner. Every figure in
+the table was printed by the whole ``.ci/run`` on a fresh clone of main at the
+commit "Noise post: one helper reads the three .noise spectra", in
+``signoff run signoff/chemcap.toml`` and ``signoff run signoff/ota.toml``. In
+the channel benches the OTA is simulated from its extracted layout and the
+other blocks from their schematics. signoff's own table calls these figures
+"schematic", because only one block is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+     - Bench
+   * - Gain, untrimmed (mV/fF)
+     - 8.5 to 11.5
+     - 9.77
+     - 9.26
+     - 10.35
+     - transistors, extracted OTA
+     - steps
+   * - Largest error of a step read at 10 mV/fF (fF)
+     - at most 2.0, tt only
+     - 1.12
+     - not judged
+     - not judged
+     - transistors, extracted OTA
+     - steps
+   * - Largest residual of a step from the fitted line (fF)
+     - at most 0.5
+     - 0.283
+     - 0.256
+     - 0.320
+     - transistors, extracted OTA
+     - steps
+   * - Input-referred noise at 85 C (fF rms)
+     - at most 0.2
+     - 0.184
+     - 0.188
+     - 0.181
+     - estimate from .noise and sampled kT/C, transistors, extracted OTA
+     - noise
+   * - Offset after auto-zero, mean +/- 3 sigma of 30 samples (fF)
+     - -2.5 to +2.5
+     - -1.68 to +1.53
+     - not run
+     - not run
+     - transistors, extracted OTA, mismatch
+     - offset
+   * - PSRR at 1 MHz in amplify, worst to best of 10 samples (dB)
+     - at least 45
+     - 54.8 to 61.4
+     - 59.1 to 69.0
+     - 52.1 to 56.4
+     - transistors, extracted OTA, mismatch
+     - psrr
+   * - PSRR at 1 MHz, stretch, samples below the limit
+     - at least 55
+     - 1 of 10
+     - 0 of 10
+     - 6 of 10
+     - transistors, extracted OTA, mismatch
+     - psrr
+   * - Wake-up to within 1% (us)
+     - at most 5
+     - 4.375
+     - 4.375
+     - 4.375
+     - transistors, extracted OTA
+     - wake
+   * - Power-down current of VDDA, clock stopped (nA)
+     - at most 100
+     - 2.8
+     - 1.0
+     - 50.1
+     - transistors, extracted OTA
+     - wake
+   * - Active power (uW)
+     - at most 240, tt only
+     - 121.9
+     - not judged
+     - not judged
+     - transistors, extracted OTA
+     - steps
+   * - Phase margin, differential loop (deg)
+     - at least 60
+     - 81.5
+     - 81.1
+     - 74.3
+     - transistors, extracted OTA
+     - stability
+   * - Phase margin, common-mode loop (deg)
+     - at least 45
+     - 77.8
+     - 60.7
+     - 76.2
+     - transistors, extracted OTA
+     - stability
+   * - Bias start-up (us)
+     - at most 2
+     - 1.34
+     - 1.47
+     - 1.16
+     - transistors, extracted OTA
+     - startup
+   * - OTA open-loop gain at 10 Hz (dB)
+     - at least 70
+     - 77.7
+     - 76.8
+     - 70.6
+     - extracted OTA alone, bias schematic as fixture
+     - ota_ol
+   * - Sequencer bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - no corner
+     - no corner
+     - RTL in Icarus
+     - logic
+
+Every binding row that this run measured is met. The model and flow rows
+were not measured (see `Open items`_). The PSRR stretch row is not met, as 7
+of the 30 samples lie below 55 dB, the worst at 52.1 dB (fast_hot sample 8).
+The trials in ``doc/design_notes.rst`` show that most of the remaining supply
+error comes through VBP, which follows VDDA at 1 MHz only as closely as its
+20 pF of decoupling allows. The noise row holds with less than 10% margin at
+every corner, and the OTA gain row holds at fast_hot by 0.6 dB.
+
+Model figures
+-------------
+
+The Python model (``doc/model.rst``) takes its parameters from block runs at
+the same corner and gives the records that are too long for CI. Its gain is
+compared with the transistor channel in the model bench of the sign-off (row
+model_gain, within 2%). Its nonlinearity over -25 to +25 fF (stretch row, at
+most 0.5% of the span), noise budget by term and PSRR over frequency come
+from ``make records``, which writes ``build/records/CORNER/`` for each
+corner. The three figures below are drawn by ``make datasheet`` from those
+records and from the sign-off run.
+
+.. figure:: transfer.png
+
+   Transfer and residual from the fitted line over -25 to +25 fF. The lines
+   come from the model (``make records``) at tt, slow_cold and fast_hot. The
+   points are the six conversions of the steps bench at each corner
+   (transistors with the extracted OTA), with their residuals from their own
+   fitted line.
+
+The staircase reads -25, -12.5, 0, +12.5, +25 and -25 fF again. Its two
+readings at -25 fF agree within 0.2 fF at every corner, although the second
+follows a full-scale step the other way. The bow of the residual is what the
+gain budget of the architecture expects from the part of the summing-node
+shift that moves with the cell difference (about 0.25 fF).
+
+.. figure:: psrr.png
+
+   Differential PSRR in the amplify phase. The lines come from the model
+   (``make records``) at the three corners. The points at 1 MHz are the ten
+   mismatch samples of the psrr bench at each corner (transistors with the
+   extracted OTA), the worst marked, with the 45 dB limit and the 55 dB
+   stretch.
+
+.. figure:: noise_budget.png
+
+   Input-referred noise by term from the model (``make records``) at the
+   three corners, against the 0.2 fF limit. The diamonds are the noise
+   bench's totals at 85 C (an estimate from .noise and sampled kT/C,
+   transistors with the extracted OTA).
+
+OTA layout
+----------
+
+.. figure:: ota_layout.png
+
+   The OTA layout (26,922 um2), rendered by ``make layout-png`` from
+   ``build/layout/ota.gds``.
+
+The OTA is drawn in Magic from the kit's device generators, with a
+common-centroid input pair and a 4 x 4 CMFB capacitor array with dummies. In
+``signoff run signoff/ota.toml`` of the same CI run it has no KLayout DRC
+error and an LVS match, and every channel bench simulates its capacitance-only
+extraction (755 fF of wiring). ``doc/ota_layout.rst`` describes the floorplan
+and the wiring.
+
+Sequencer implementation
+------------------------
+
+The sequencer goes through the kit's stock OpenROAD flow at the 4 MHz clock
+(``make flow``, described in ``doc/flow.rst``). The flow bench of the sign-off
+prints the worst setup and hold slack over the slow and fast corners with a
+5% derate (rows flow_setup and flow_hold, at least 0 ns), the routing
+violations (row flow_route, none allowed) and the leakage on VDDD at the fast
+corner from the fast Liberty. Those figures come from the flow bench and from
+``make flow``, and the sign-off run named above had no flow bench yet.
+
+Open items
+----------
+
+``signoff/pending`` lists what is not done, and each of its rows is still run
+and printed. At the commit named above these were open:
+
+- The model and its row model_gain, with the planted circuit fault that must
+  move a model figure.
+- The sequencer's OpenROAD flow, its rows flow_setup, flow_hold and
+  flow_route, and the planted logic fault.
+- The nonlinearity stretch row, which is measured on the model.
+- The OTA's open-loop gain at fast_hot with VDDA at 1.08 V, which is 67.3 dB
+  against 70 dB in ``make crossings`` and is not mended (``doc/crossings.rst``).
+
+The PSRR stretch row is missed as stated above. The transfer, PSRR and noise
+budget figures of this datasheet are drawn once ``make records`` has run.

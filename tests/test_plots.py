@@ -10,7 +10,7 @@ from chemcap import measure, post
 from chemcap.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASE = os.path.join(ROOT, "tests", "cases", "datasheet", "build")
+CASE = os.path.join(ROOT, "tests", "cases", "datasheet_run")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 VDDD = 1.2
 PERIOD = 10e-6

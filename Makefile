@@ -2,6 +2,7 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
 IVERILOG_FLAGS = -g2012 -Wall
 
 BUILD = build
@@ -17,7 +18,7 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench test sim layout layout-png crossings clean
+TARGETS = rtl logic-bench flow flow-bench test sim layout layout-png crossings clean
 
 .DEFAULT_GOAL := rtl
 .DELETE_ON_ERROR:
@@ -60,9 +61,14 @@ logic-bench: $(LOGIC_VVP) $(RESET_VVP) | icarus
 	@$(call run_bench,$(LOGIC_VVP),failures)
 	@$(call run_bench,$(RESET_VVP),reset_unknowns)
 
-# Python tests
-PYTHON ?= python3
+# Sequencer through OpenROAD
+flow:
+	@flow/run
 
+flow-bench: flow
+	@$(PYTHON) -m chemcap.flow_report figures $(BUILD)/flow
+
+# Python tests
 test:
 	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || { echo "make: numpy, scipy and pytest are needed (pip install -r requirements.txt)" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests

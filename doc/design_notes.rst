@@ -616,3 +616,18 @@ The four channel decks now run with a 20 ns maximum step. Merging the
 extraction's parallel fingers into one device each would cut the offset run
 by a further third (143 s at 5 ns), but would need an extracted netlist of our
 own in place of signoff's, so it was not taken.
+
+Per-corner slack of the sequencer flow
+--------------------------------------
+
+The flow's own ``6_finish.rpt`` gives only the worst slack over both corners
+(8.48 ns setup, 0.151 ns hold), so the flow bench could not say which corner
+set it. Our first per-corner report, tried in an OpenROAD session on the
+routed block, used ``report_worst_slack -corner slow`` and stopped with
+STA-0562. The OpenROAD installed here (26Q2) names corners as scenes, and
+``report_worst_slack`` takes none. ``flow/final_report.tcl`` now writes
+``report_checks -path_delay max`` and ``min`` with ``-scenes`` and
+``-format slack_only`` for each corner, and ``chemcap.flow_report`` takes the
+worst path group of each. The routed sequencer gives 8.4816 ns setup at slow
+and 0.1511 ns hold at fast (``signoff sim signoff/chemcap.toml flow --corner
+tt --out build/flow-sim``).

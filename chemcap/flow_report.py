@@ -1,9 +1,4 @@
-"""Figures of the sequencer's OpenROAD run, read from the flow's own reports.
-
-`python3 -m chemcap.flow_report figures WORK` prints the slack, routing and
-leakage figures of a run in WORK (build/flow); `leakage WORK` prints the
-leakage record that flow/run keeps in WORK/leakage.txt.
-"""
+"""Figures of the sequencer's OpenROAD run, read from the flow's own reports."""
 
 import json
 import math

@@ -112,8 +112,9 @@ the antenna check found no violation.
 The block has 107 cells besides fill, 17 of them registers
 (``sg13g2_dfrbpq_1``), with 1,705.5 um2 of cells in a core of 4,833.6 um2 and
 a die of 11,303.9 um2 (106 um square, most of it the power ring's margin). The
-flow took 78.5 s in the bench run on 2 threads, and ``flow/run`` alone took 84
-s and 70 s in two runs.
+bench run took 79 s on 2 threads (78 s of it in ``flow/run``, of which 27 s
+in detailed routing), and earlier runs of ``flow/run`` alone took 70 to 84 s.
+The bench runs once in CI.
 
 Leakage
 ~~~~~~~

@@ -145,7 +145,7 @@ each, in a run of its own::
 ==============  ===============================================  =====  =====  =======  ========
 Variant         Change                                           Setup  Hold   Route    Leakage
 ==============  ===============================================  =====  =====  =======  ========
-(committed)                                                      8.482  0.151  0, 25 s  63.7 nW
+(committed)                                                      8.482  0.151  0, 27 s  63.7 nW
 stock_tracks    the platform's track and FastRoute files         8.481  0.143  0, 29 s  63.7 nW
 decap_fill      decap_4 and decap_8 in ``FILL_CELLS``            8.482  0.151  0, 27 s  108.7 nW
 cts_default     no ``CTS_CLUSTER_SIZE`` or ``CTS_BUF_DISTANCE``  8.482  0.151  0, 29 s  63.7 nW

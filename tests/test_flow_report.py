@@ -185,3 +185,11 @@ def test_leakage_record(tmp_path):
     assert float(lines["leakage_fast_na"]) == pytest.approx(48.23, abs=0.01)
     assert float(lines["liberty_voltage_v"]) == 1.32
     assert lines["liberty"].endswith("flow_fast_header.lib")
+
+
+def test_flow_run_needs_flow_home():
+    environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    result = subprocess.run([os.path.join(ROOT, "flow", "run")], capture_output=True, text=True,
+                            env=environment, timeout=60)
+    assert result.returncode != 0
+    assert "FLOW_HOME" in result.stderr

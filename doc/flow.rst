@@ -112,7 +112,7 @@ the antenna check found no violation.
 The block has 107 cells besides fill, 17 of them registers
 (``sg13g2_dfrbpq_1``), with 1,705.5 um2 of cells in a core of 4,833.6 um2 and
 a die of 11,303.9 um2 (106 um square, most of it the power ring's margin). The
-bench run took 79 s on 2 threads (78 s of it in ``flow/run``, of which 27 s
+bench run took 75 s on 2 threads (74 s of it in ``flow/run``, of which 24 s
 in detailed routing), and earlier runs of ``flow/run`` alone took 70 to 84 s.
 The bench runs once in CI.
 
@@ -145,7 +145,7 @@ each, in a run of its own::
 ==============  ===============================================  =====  =====  =======  ========
 Variant         Change                                           Setup  Hold   Route    Leakage
 ==============  ===============================================  =====  =====  =======  ========
-(committed)                                                      8.482  0.151  0, 27 s  63.7 nW
+(committed)                                                      8.482  0.151  0, 24 s  63.7 nW
 stock_tracks    the platform's track and FastRoute files         8.481  0.143  0, 29 s  63.7 nW
 decap_fill      decap_4 and decap_8 in ``FILL_CELLS``            8.482  0.151  0, 27 s  108.7 nW
 cts_default     no ``CTS_CLUSTER_SIZE`` or ``CTS_BUF_DISTANCE``  8.482  0.151  0, 29 s  63.7 nW
@@ -154,7 +154,7 @@ one_corner      no ``CORNERS``, repair at the typical corner     8.812  0.067  0
 
 Slacks are in ns, worst of both corners. The route column gives the violations
 left and the detailed-routing time. On a block this small, the track and
-clock-tree settings change nothing that matters. Detailed routing took 25 to
+clock-tree settings change nothing that matters. Detailed routing took 24 to
 31 s in every run, the committed settings included, and with 17 sinks the tree
 came out the same without the two clock-tree settings. We keep both, because
 they cost nothing here and the fanout limit binds on a larger tree. The

@@ -54,7 +54,7 @@ XMN6C VCMB VBNC R6N VSSA sg13_lv_nmos w=6.4u l=0.8u
 XMN6 R6N VCMB VSSA VSSA sg13_lv_nmos w=1.5u l=2u ng=2
 * Regulated cascode as in the OTA, so the replica sink sees the OTA folding-node voltage.
 * Its output is the NMOS cascode gate level, brought out as VBNC.
-XMB6 VBNC R6N VSSA VSSA sg13_lv_nmos w=3u l=1u
+XMB6 VBNC R6N VSSA VSSA sg13_lv_nmos w=1.5u l=1u
 XMBL6 VBNC VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 
 * VBN: one-finger sink replica

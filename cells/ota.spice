@@ -29,9 +29,10 @@ XMC2 OP VBPC PP VDDA sg13_lv_pmos w=30u l=0.5u ng=6
 * cascode gives only about 60 dB. A one-transistor booster per side holds the folding node.
 XMK1 ON GN FN VSSA sg13_lv_nmos w=32u l=0.8u ng=8
 XMK2 OP GP FP VSSA sg13_lv_nmos w=32u l=0.8u ng=8
-* sets the folding node near 0.28 V at tt (0.32 V slow_cold, 0.2 V fast_hot)
-XMB1 GN FN VSSA VSSA sg13_lv_nmos w=3u l=1u
-XMB2 GP FP VSSA VSSA sg13_lv_nmos w=3u l=1u
+* Narrow, so its gate sets the folding node near 0.29 V at tt (0.34 V slow_cold,
+* 0.24 V fast_hot). Wider, the sinks left saturation at fast_hot and A0 fell to 67 dB at 1.08 V.
+XMB1 GN FN VSSA VSSA sg13_lv_nmos w=1.5u l=1u
+XMB2 GP FP VSSA VSSA sg13_lv_nmos w=1.5u l=1u
 * one source finger
 XMBL1 GN VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
 XMBL2 GP VBP VDDA VDDA sg13_lv_pmos w=1u l=1u

@@ -7,7 +7,7 @@ set source_w 1;    set source_l 1;  set source_nf 20 ;# ML1 and ML2 in one inter
 set booster_load_w 1; set booster_load_l 1
 set cascode_p_w 5; set cascode_p_l 0.5; set cascode_p_nf 6
 set cascode_n_w 4; set cascode_n_l 0.8; set cascode_n_units 4 ;# two fingers each
-set booster_w 3;   set booster_l 1
+set booster_w 1.5; set booster_l 1
 set sink_w 0.75;   set sink_l 2;    set sink_nf 8
 set clamp_w 0.3;   set clamp_l 0.13
 set switch_w 0.3;  set switch_l 0.13

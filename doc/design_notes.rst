@@ -616,3 +616,43 @@ The four channel decks now run with a 20 ns maximum step. Merging the
 extraction's parallel fingers into one device each would cut the offset run
 by a further third (143 s at 5 ns), but would need an extracted netlist of our
 own in place of signoff's, so it was not taken.
+
+OTA gain at fast_hot with a low supply
+--------------------------------------
+
+The crossing of fast transistors at 85 C with VDDA at 1.08 V gave the
+extracted OTA an open-loop gain of 67.3 dB against the 70 dB of its row
+(``signoff sim signoff/ota.toml ota_ol --corner fast_hot --at vdd=1.08``). The
+operating point of that run on the schematic showed the cause. The booster's
+gate (XMB1, XMB2, 3/1 um at 1.9 uA) held the folding nodes at 0.188 V, and the
+sinks, whose Vdsat is 0.22 V there, sat in triode. Their output conductance
+(about 17 uS a device) left the folding node at 13 kohm, so the NMOS side
+gave only about 7.5 Mohm. We tried three changes on copies of that deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - A0, fast_hot at 1.08 V
+   * - as drawn (XMB 3/1 um)
+     - 67.28 dB
+   * - VBPC raised (its diode XMP5 0.7, 0.85 and 1.0 um in place of 0.55 um)
+     - 67.32, 66.71, 65.83 dB
+   * - XMB 3/2 um
+     - 70.17 dB
+   * - XMB 1.5/1 um
+     - 70.55 dB
+   * - XMB 1/1 um
+     - 71.20 dB
+
+Raising VBPC gives the PMOS cascode more Vds but takes it from the PMOS
+sources, so it does not help. A narrower booster raises its Vgs and the
+folding node with it. At slow_cold the folding node then rises from 0.30 to
+0.34 V, which leaves the NMOS cascode 36 mV above its Vdsat at the lowest
+output of the amplify phase (0.475 V), so we stopped at 1.5 um. The bias
+replica's booster (XMB6) follows, so the sinks still match their replica.
+With the layout redrawn, ``signoff run signoff/ota.toml`` passed (A0 77.6,
+76.5 and 75.5 dB at tt, slow_cold and fast_hot, extracted), and the crossing
+gave 70.20 dB. The steps bench at slow_cold and fast_hot (schematic of the
+other blocks, extracted OTA) moved by less than 0.2% in gain and 0.005 fF in
+fit error.

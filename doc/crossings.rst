@@ -11,8 +11,8 @@ because its power-down current row rests on the level shifters.
 
 Every figure here comes from one run per bench with no mismatch, with the OTA
 extracted from its layout and the other blocks from their schematics. They come
-from ``make crossings CROSSING_JOBS=8`` on the design as committed with the
-decoupled bias, which calls ``signoff sim`` once for each case:
+from ``make crossings CROSSING_JOBS=3`` on the design as committed with the
+narrower OTA boosters (see the design notes), which calls ``signoff sim`` once for each case:
 
 .. list-table::
    :header-rows: 1
@@ -69,31 +69,31 @@ Rows of the specification, judged by ``signoff sim`` (all met):
      - wakeup (us, max 5)
      - pd_current (nA, max 100)
    * - slow_cold
-     - 1.473
-     - 81.1
-     - 60.7
-     - 0.188
+     - 1.474
+     - 92.1
+     - 60.4
+     - 0.184
      -
      -
    * - fast_hot_1v08
-     - 1.293
-     - 73.7
-     - 73.2
-     - 0.185
+     - 1.292
+     - 77.3
+     - 75.3
+     - 0.182
      -
      -
    * - ss_bcs
-     - 1.349
-     - 80.1
-     - 59.0
-     - 0.179
+     - 1.350
+     - 92.0
+     - 58.7
+     - 0.174
      -
      -
    * - ff_wcs
      - 1.292
-     - 77.1
-     - 77.1
-     - 0.188
+     - 80.3
+     - 79.3
+     - 0.186
      -
      -
    * - fast_hot_vdda_1v08_vddd_1v32
@@ -140,8 +140,8 @@ Block figures that no row of ``signoff/chemcap.toml`` judges:
      - T&H gain
      - T&H settling (ns)
    * - slow_cold
-     - 76.8
-     - 14.8
+     - 76.5
+     - 14.7
      - 65.9
      - 2.04
      - 2.93
@@ -149,8 +149,8 @@ Block figures that no row of ``signoff/chemcap.toml`` judges:
      - 0.980
      - 522
    * - fast_hot_1v08
-     - 67.3
-     - 20.0
+     - 70.2
+     - 20.5
      - 119.6
      - 1.44
      - 2.05
@@ -158,8 +158,8 @@ Block figures that no row of ``signoff/chemcap.toml`` judges:
      - 0.979
      - 76
    * - ss_bcs
-     - 75.8
-     - 20.6
+     - 75.5
+     - 20.5
      - 80.8
      - 1.88
      - 2.72
@@ -167,8 +167,8 @@ Block figures that no row of ``signoff/chemcap.toml`` judges:
      - 0.979
      - 428
    * - ff_wcs
-     - 71.2
-     - 15.2
+     - 76.1
+     - 15.5
      - 106.4
      - 1.14
      - 1.59
@@ -219,17 +219,19 @@ VDDD.
 What to watch
 -------------
 
-Every row of ``signoff/chemcap.toml`` holds at every crossing. The OTA's
-open-loop gain does not: it falls to 67.3 dB at fast_hot with VDDA at 1.08 V,
-below the 70 dB of the a0 row of ``signoff/ota.toml``, which runs only at the
-three sign-off corners. Its cause was not analysed, and it was not mended and stands in
-``signoff/pending`` (``crossing_ota_a0``). The gain and PSRR rows of the
-channel at that case were not run, since the channel benches are not among the
-shortest benches.
+Every row of ``signoff/chemcap.toml`` holds at every crossing, and so does the
+70 dB of the OTA's own a0 row, which ``signoff/ota.toml`` judges at the three
+sign-off corners only. Its least margin is at fast_hot with VDDA at 1.08 V
+(70.2 dB). With the boosters as first drawn it was 67.3 dB there, because the
+sinks left saturation. The design notes give the cause and the fix. The
+narrower booster raises the folding node, which shows at slow_cold and ss_bcs
+as a phase lead of the auto-zero loop (92 deg in place of 81 deg). The gain
+and PSRR rows of the channel at the crossings were not run, since the channel
+benches are not among the shortest benches.
 
 The start-up margin is wider than in the first crossing run (1.971 us at
 slow_cold), because the decoupled bias charges its lines through a fast-charge
-twin while TIE is high. Noise is highest at slow_cold and ff_wcs (0.188 fF)
+twin while TIE is high. Noise is highest at ff_wcs (0.186 fF)
 against 0.2 fF.
 
 One case failed at first, in the run before the bias was decoupled. The

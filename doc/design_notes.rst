@@ -656,3 +656,15 @@ With the layout redrawn, ``signoff run signoff/ota.toml`` passed (A0 77.6,
 gave 70.20 dB. The steps bench at slow_cold and fast_hot (schematic of the
 other blocks, extracted OTA) moved by less than 0.2% in gain and 0.005 fF in
 fit error.
+
+The higher folding node costs the NMOS cascode some of its margin at
+slow_cold, and the differential loop of the auto-zero phase shows it as a
+phase lead of about 6 deg between 1 and 10 MHz and 3 dB less loop gain at
+1.4 MHz, where the cascode's output resistance starts to fall. The phase
+margin there reads 92.1 deg in place of 81.1 deg (stability bench at
+slow_cold, extracted OTA, from ``make crossings``). With the schematic the
+margin follows the folding node: 83.4 deg with XMB at 3 um, 88.7 deg with
+3 um and twice the booster current, 93.9 deg with 1.5 um and 98.0 deg with
+3 um and three times the current. The readings of the steps bench at
+slow_cold moved by 0.02% in gain and 0.0002 fF in fit error, so the slower
+part of the response still settles well within the amplify phase.

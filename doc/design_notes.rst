@@ -631,3 +631,55 @@ STA-0562. The OpenROAD installed here (26Q2) names corners as scenes, and
 worst path group of each. The routed sequencer gives 8.4816 ns setup at slow
 and 0.1511 ns hold at fast (``signoff sim signoff/chemcap.toml flow --corner
 tt --out build/flow-sim``).
+
+OTA gain at fast_hot with a low supply
+--------------------------------------
+
+The crossing of fast transistors at 85 C with VDDA at 1.08 V gave the
+extracted OTA an open-loop gain of 67.3 dB against the 70 dB of its row
+(``signoff sim signoff/ota.toml ota_ol --corner fast_hot --at vdd=1.08``). The
+operating point of that run on the schematic showed the cause. The booster's
+gate (XMB1, XMB2, 3/1 um at 1.9 uA) held the folding nodes at 0.188 V, and the
+sinks, whose Vdsat is 0.22 V there, sat in triode. Their output conductance
+(about 17 uS a device) left the folding node at 13 kohm, so the NMOS side
+gave only about 7.5 Mohm. We tried three changes on copies of that deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - A0, fast_hot at 1.08 V
+   * - as drawn (XMB 3/1 um)
+     - 67.28 dB
+   * - VBPC raised (its diode XMP5 0.7, 0.85 and 1.0 um in place of 0.55 um)
+     - 67.32, 66.71, 65.83 dB
+   * - XMB 3/2 um
+     - 70.17 dB
+   * - XMB 1.5/1 um
+     - 70.55 dB
+   * - XMB 1/1 um
+     - 71.20 dB
+
+Raising VBPC gives the PMOS cascode more Vds but takes it from the PMOS
+sources, so it does not help. A narrower booster raises its Vgs and the
+folding node with it. At slow_cold the folding node then rises from 0.30 to
+0.34 V, which leaves the NMOS cascode 36 mV above its Vdsat at the lowest
+output of the amplify phase (0.475 V), so we stopped at 1.5 um. The bias
+replica's booster (XMB6) follows, so the sinks still match their replica.
+With the layout redrawn, ``signoff run signoff/ota.toml`` passed (A0 77.6,
+76.5 and 75.5 dB at tt, slow_cold and fast_hot, extracted), and the crossing
+gave 70.20 dB. The steps bench at slow_cold and fast_hot (schematic of the
+other blocks, extracted OTA) moved by less than 0.2% in gain and 0.005 fF in
+fit error.
+
+The higher folding node costs the NMOS cascode some of its margin at
+slow_cold, and the differential loop of the auto-zero phase shows it as a
+phase lead of about 6 deg between 1 and 10 MHz and 3 dB less loop gain at
+1.4 MHz, where the cascode's output resistance starts to fall. The phase
+margin there reads 92.1 deg in place of 81.1 deg (stability bench at
+slow_cold, extracted OTA, from ``make crossings``). With the schematic the
+margin follows the folding node: 83.4 deg with XMB at 3 um, 88.7 deg with
+3 um and twice the booster current, 93.9 deg with 1.5 um and 98.0 deg with
+3 um and three times the current. The readings of the steps bench at
+slow_cold moved by 0.02% in gain and 0.0002 fF in fit error, so the slower
+part of the response still settles well within the amplify phase.

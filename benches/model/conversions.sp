@@ -1,0 +1,41 @@
+chemcap channel: two conversions at -25 and +25 fF for the model's gain check
+.include cells/chemcap_channel.spice
+.include benches/parts.inc
+.include benches/sequencer.inc
+.include benches/powerdown.inc
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* clock and controls
+VCLK clock 0 pulse(0 {vddd} 125n 1n 1n 124n 250n)
+RCLK clock clk 100
+VRST reset 0 pwl(0 0 100n 0 101n {vddd})
+RRST reset rst_n 1k
+VPD powerdown 0 pwl(0 {vddd} 200n {vddd} 201n 0)
+RPD powerdown pd 1k
+VHOLD holdsrc 0 0
+RHOLD holdsrc hold 1k
+
+* Cells: no difference in the first conversion after wake-up, then -25 fF, then +25 fF.
+* The first conversion leaves about 4% of its reading in the next one, so it reads zero
+* and is not used; the steps change early in each auto-zero phase.
+Csense cells 0 c='25f + (time < 5.6u ? 0 : time < 15.6u ? -25f : 25f)'
+Cref cellr 0 25f
+
+Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed
+
+.control
+set num_threads=1
+save time v(outp) v(outn) v(valid) v(trk) v(vddd)
+tran 2n 25.8u 0 20n
+let vout = v(outp) - v(outn)
+let vddd = v(vddd)
+let valid = v(valid)
+let trk = v(trk)
+set wr_singlescale
+set wr_vecnames
+wrdata conversions.dat vout valid trk vddd
+.endc
+.end

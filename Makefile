@@ -17,7 +17,7 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench test sim layout layout-png crossings clean
+TARGETS = rtl logic-bench test sim records layout layout-png crossings clean
 
 .DEFAULT_GOAL := rtl
 .DELETE_ON_ERROR:
@@ -102,6 +102,27 @@ layout-png: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS):
 	@$(MAKE) --no-print-directory layout
+
+# Model records (transfer, PSRR, noise budget, parameters) at each sign-off corner.
+# Every corner runs; the target fails at the end if one left no records folder.
+RECORDS = $(BUILD)/records
+RECORD_CORNERS = tt slow_cold fast_hot
+
+records: rtl $(LAYOUT_GDS)
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
+	@rm -rf $(RECORDS)
+	@for corner in $(RECORD_CORNERS); do \
+		echo "== model at $$corner"; \
+		signoff sim $(CONFIG) model --corner $$corner -j1 --out $(RECORDS)/sim > $(RECORDS).$$corner.log 2>&1; \
+		grep -E '^model |^row ' $(RECORDS).$$corner.log || true; \
+		if [ -d $(RECORDS)/sim/spec/model/$$corner/records ]; then \
+			mkdir -p $(RECORDS)/$$corner && cp $(RECORDS)/sim/spec/model/$$corner/records/* $(RECORDS)/$$corner/; \
+		else echo "make: no records from the model at $$corner, see $(RECORDS).$$corner.log" >&2; fi; \
+	done
+	@missing=""; for corner in $(RECORD_CORNERS); do \
+		for name in transfer psrr noise_budget parameters; do \
+			test -s $(RECORDS)/$$corner/$$name.csv || missing="$$missing $$corner/$$name.csv"; done; done; \
+	if [ -n "$$missing" ]; then echo "make: records missing:$$missing" >&2; exit 1; fi
 
 # Crossings of the corners, outside CI: each block's shortest bench once per case,
 # and the wake bench where VDDD and VDDA differ. Every case runs; the target fails

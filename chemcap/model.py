@@ -114,13 +114,13 @@ def offset_total(*terms):
 
 # Noise (rms, input-referred, differential, F)
 
+def kelvin(temperature_c):
+    return temperature_c + 273.15
+
+
 def electrode_ktc(channel, temperature_c):
     """Precharge kT/C of both electrodes."""
     return math.sqrt(2 * BOLTZMANN * kelvin(temperature_c) * channel.electrode) / STEP
-
-
-def kelvin(temperature_c):
-    return temperature_c + 273.15
 
 
 def spectrum_power(frequency, power):

@@ -88,6 +88,10 @@ def write_deck(run, name, inserted=()):
     return path
 
 
+def ngspice_errors(text):
+    return [match.group(0).strip() for match in NGSPICE_ERROR.finditer(text)]
+
+
 def simulate(run, name, inserted=()):
     """Run one deck in the run folder; any ngspice error fails the bench."""
     deck = write_deck(run, name, inserted)
@@ -97,7 +101,7 @@ def simulate(run, name, inserted=()):
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     with open(log, errors="replace") as handle:
         text = handle.read()
-    errors = [match.group(0).strip() for match in NGSPICE_ERROR.finditer(text)]
+    errors = ngspice_errors(text)
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit code {done.returncode}"
         raise MeasureError(f"ngspice failed on {name}.sp ({reason}); see {log}")
@@ -128,10 +132,10 @@ def size(sizes, key):
     value = sizes.get(key)
     if value is None:
         raise MeasureError(f"a device has no {key}")
-    return measure_number(value)
+    return spice_number(value)
 
 
-def measure_number(text):
+def spice_number(text):
     """A SPICE number with its scale suffix."""
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumk])?", text.strip().lower())
     if not match:
@@ -337,6 +341,7 @@ PMOS_LINES = ("vbp", "vbpc")
 BIAS_LINES = ("vbp", "vbpc", "vbn", "vbnc")
 RECORD_POINTS = 201
 PSRR_GRID = np.logspace(4, 7, 61)
+CHECK_CAPACITANCE = 10e-15
 
 
 def evaluate(run, mismatch):
@@ -427,12 +432,16 @@ def evaluate(run, mismatch):
     supply_frequency, tracking = spectrum(run, "amplifier_supply.dat", BIAS_LINES)
     if len(supply_frequency) != len(PSRR_GRID) or not np.allclose(supply_frequency, PSRR_GRID, rtol=1e-6):
         raise MeasureError("amplifier_supply.dat is not on 61 points from 10 kHz to 10 MHz")
-    own = spectrum(run, "supply_vdda.dat", ["ocm", "iin"])
+    own = spectrum(run, "supply_vdda.dat", ["ocm", "iin", "check"])
     lines = {line: spectrum(run, f"supply_{line}.dat", ["ocm", "iin"]) for line in BIAS_LINES}
     for name, (grid, _) in [("vdda", own), *lines.items()]:
         if len(grid) != len(PSRR_GRID) or not np.allclose(grid, PSRR_GRID, rtol=1e-6):
             raise MeasureError(f"supply_{name}.dat is not on the grid of amplifier_supply.dat")
     omega = 2j * math.pi * PSRR_GRID
+    check = own[1]["check"] / omega
+    if not np.allclose(check, CHECK_CAPACITANCE, rtol=1e-3, atol=0):
+        raise MeasureError(f"the 10 fF check of supply.sp reads {check[0].real * 1e15:.4g} fF, "
+                           "so the input current is read with the wrong sign or scale")
     common_mode = model.output_common_mode(own[1]["ocm"], {line: lines[line][1]["ocm"] for line in BIAS_LINES},
                                            tracking, PMOS_LINES)
     input_charge = model.output_common_mode(own[1]["iin"] / omega,

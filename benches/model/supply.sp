@@ -18,6 +18,12 @@ Xamp vdda vbp vbpc vbn vbnc vcmb drivep driven op on amplify
 Vdrivep drivep 0 0
 Vdriven driven 0 0
 
+* Known answer for the sign of the input current: an ideal 10 fF from the supply onto a
+* node held the same way must read +10 fF.
+Ccheck vdda checknode 10f
+Cchecklink checknode checkdrive 1
+Vcheck checkdrive 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,7 +48,9 @@ let ocm_im = imag(ocm)
 let iin = (i(vdrivep) + i(vdriven))/2
 let iin_re = real(iin)
 let iin_im = imag(iin)
-wrdata supply_vdda.dat frequency ocm_re ocm_im iin_re iin_im
+let check_re = real(i(vcheck))
+let check_im = imag(i(vcheck))
+wrdata supply_vdda.dat frequency ocm_re ocm_im iin_re iin_im check_re check_im
 alter vdda acmag=0
 
 * a PMOS line's source takes -1 to raise the line by 1 V

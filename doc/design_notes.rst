@@ -616,3 +616,40 @@ The four channel decks now run with a 20 ns maximum step. Merging the
 extraction's parallel fingers into one device each would cut the offset run
 by a further third (143 s at 5 ns), but would need an extracted netlist of our
 own in place of signoff's, so it was not taken.
+
+Model bench
+-----------
+
+Figures in this note come from ngspice runs of the model bench's decks in a
+scratch folder, with the header and cells that ``signoff sim`` writes for the
+bench at tt (extracted OTA, no mismatch), unless another corner is named.
+
+The first supply decomposition did not add up. The model composes the output
+common mode from the OTA's gain from its supply and from each bias line, with
+the lines' tracking of the supply, and a copy with the real bias gives the same
+quantity directly. At 1 MHz the composition gave -0.028 + 0.016j V/V against
++0.022 - 0.006j V/V. The PMOS line fixtures hang from the supply, so a source
+there with an AC magnitude of +1 lowers the line, and the deck had read that as
+a rise. They now take -1, and the two agree within 1.3% (0.0150 - 0.0032j
+against 0.0148 - 0.0031j).
+
+The first OTA copy took its DC fixture from benches/ota_ol.sp, which holds TIE
+high to reach the CMFB control node. That leaves set A's capacitors on the
+control node through XTIE and weakens the AC common-mode feedback, which the
+channel never sees after wake-up. The output common mode moved by 3.1 V per volt
+of VBP at 10 kHz in that copy. With TIE low and a servo fixture on set B's
+plates (the method of corebed's summing-node fixtures) it moves by 2.0 V/V, and
+the model's copies now use that fixture (benches/model/amplify.inc).
+
+The first PSRR figures of the model were 65.5, 68.5 and 63.9 dB at tt,
+slow_cold and fast_hot, against 58.2, 64.0 and 53.8 dB from the psrr bench with
+no mismatch (``signoff sim signoff/chemcap.toml psrr --corner C --samples 0``).
+The current that the OTA pushes into its held inputs when its tail moves had been
+read with the wrong sign, so its 1.9 fC per volt of supply partly cancelled the
+charge through Cf instead of adding to it. With the sign mended the model gives
+56.5, 56.7 and 54.9 dB, and supply.sp now reads an ideal 10 fF held the same way
+and refuses the run unless it comes out at +10 fF.
+
+The block runs first lived in one deck with four copies of the OTA, and took 84 s
+at tt, because every AC point solved all four extracted OTAs. Split into
+amplifier.sp, supply.sp and loads.sp they take 3, 4 and 10 s.

@@ -630,8 +630,9 @@ the lines' tracking of the supply, and a copy with the real bias gives the same
 quantity directly. At 1 MHz the composition gave -0.028 + 0.016j V/V against
 +0.022 - 0.006j V/V. The PMOS line fixtures hang from the supply, so a source
 there with an AC magnitude of +1 lowers the line, and the deck had read that as
-a rise. They now take -1, and the two agree within 1.3% (0.0150 - 0.0032j
-against 0.0148 - 0.0031j).
+a rise. They now take -1. With that and the fixture of the next paragraph, the
+composition and the direct copy agree within 1.3% (0.0150 - 0.0032j against
+0.0148 - 0.0031j).
 
 The first OTA copy took its DC fixture from benches/ota_ol.sp, which holds TIE
 high to reach the CMFB control node. That leaves set A's capacitors on the

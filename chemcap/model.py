@@ -15,7 +15,7 @@ AMPLIFY_PHASE_S = 1.75e-6
 
 @dataclass(frozen=True)
 class Channel:
-    """Block figures at one corner. Capacitances in F, per side unless named as a pair."""
+    """Block figures at one corner. Capacitances in F, per side."""
 
     electrode: float         # C_el with 25 fF of cells, as charged from VPRE
     baseline: float          # C_b, as seen by the summing node

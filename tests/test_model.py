@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 
 import numpy as np
 import pytest
@@ -333,7 +332,6 @@ def test_records_name_their_corner(tmp_path):
     assert lines[1:] == ["freq_hz,psrr_db", "1e6,60.0"]
 
 
-def test_bench_outside_signoff_fails(tmp_path):
+def test_bench_outside_signoff_fails():
     with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
         model_bench.Run({})
-    shutil.rmtree(tmp_path)

@@ -1,7 +1,6 @@
-* OTA in the amplify phase with its T&H tracking and the ADC load, for the model's
-* block runs. Bias lines, supply and the input drive come in as ports.
-* The input drive reaches each OTA input through 1 F, so an ideal source there sets
-* the input's AC voltage and carries its current.
+* OTA in the amplify phase with its T&H tracking and the ADC load
+* Each input is driven through 1 F (a fixture), so an ideal source on DRIVEP or
+* DRIVEN sets the input's AC voltage and carries its current.
 .subckt amplify VDDA VBP VBPC VBN VBNC VCMB DRIVEP DRIVEN OP ON
 Xreferences VPRE VICM VOCM VBH references
 Xota VDDA 0 XP XN OP ON CMC CMC VBP VBPC VBN VBNC VCMB VICM VOCM 0 VDDA VDDA 0 0 VDDA 0 0 ota

@@ -89,7 +89,7 @@ def write_deck(run, name, inserted=()):
 
 
 def ngspice_errors(text):
-    return [match.group(0).strip() for match in NGSPICE_ERROR.finditer(text)]
+    return [line.strip()[:200] for line in text.split("\n") if NGSPICE_ERROR.search(line)]
 
 
 def simulate(run, name, inserted=()):

@@ -431,7 +431,7 @@ signoff/chemcap.toml noise --corner C -j1``, schematic, 85 C):
      - 0.188
      - 0.184
 
- At slow_cold the frozen charge is 97.8 aC rms, the kT/C of 967 fF a
+At slow_cold the frozen charge is 97.8 aC rms, the kT/C of 967 fF a
 side against an island of about 475 fF (C_b and Cf at the wcs MIM corner,
 the gate and wiring). Splitting the .noise by device at slow_cold puts 45% of
 its power in the switches (S_bh 21%, S_az 14%, S_fr 10%), which is the

@@ -86,11 +86,11 @@ temperature. Every term is differential and input-referred, in fF rms:
 - ``az_frozen``, the charge that S_az freezes on the summing node C_X (C_b, Cf,
   switches, wiring and the differential input of the OTA). It is the island's own
   kT/C, 2 kT C_X, plus C_X squared times the OTA's input noise density as the
-  unity-gain phase 1 loop passes it to the island, |T1/(1 + T1)|^2. The slow
+  unity-gain phase 1 loop passes it to the island, ``|T1 / (1 + T1)|^2``. The slow
   part of that noise is read again at the end of phase 2, so its power is
   weighted by 1 - cos(2 pi f T) with T = 1.75 us, as in the noise bench.
 - ``amplify``, the OTA's input noise in phase 2 times the noise gain C_tot / Cf
-  within the loop band, |A beta / (1 + A beta)|^2, over the charge gain 0.6 V / Cf.
+  within the loop band, ``|A beta / (1 + A beta)|^2``, over the charge gain 0.6 V / Cf.
   It is integrated from 10 Hz with its full weight, as in the noise bench, which
   overstates the slow part.
 - ``tnh_ktc``, the kT/C that both T&H output nodes keep when S_b opens, over the

@@ -46,8 +46,9 @@ Findings of the first review
      - Blocks the typical reading row, threatens the model row
      - VBH is 0.66 V, so the 250 fF baseline capacitor cancels 275 fF. The
        remaining summing-node shift and its bow are budgeted.
-     - ``steps`` bench (gain, reading error, fit error) at every corner; the
-       model row once the model is built
+     - ``steps`` bench (gain, reading error, fit error) at every corner, and the
+       ``model`` bench, whose model carries the shift and its bow and is held to
+       the transistor gain within 2% at every corner
    * - 4
      - Auto-zero leaves the OTA offset on the electrode charge (0.46 fF per mV).
        With an ordinary input pair (2 to 2.4 mV sigma) the 3-sigma offset is

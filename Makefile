@@ -115,26 +115,28 @@ layout-png: $(LAYOUT_GDS)
 $(LAYOUT_GDS):
 	@$(MAKE) --no-print-directory layout
 
-# Model records (transfer, PSRR, noise budget, parameters) at each sign-off corner.
-# Every corner runs; the target fails at the end if one left no records folder.
+# Model records (transfer, PSRR, noise budget, parameters) at each sign-off corner,
+# all corners in one signoff sim. The target fails if a corner left no records.
 RECORDS = $(BUILD)/records
 RECORD_CORNERS = tt slow_cold fast_hot
+RECORD_JOBS ?= 3
+comma = ,
+empty =
+space = $(empty) $(empty)
 
 records: rtl $(LAYOUT_GDS)
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
 	@rm -rf $(RECORDS)
-	@for corner in $(RECORD_CORNERS); do \
-		echo "== model at $$corner"; \
-		signoff sim $(CONFIG) model --corner $$corner -j1 --out $(RECORDS)/sim > $(RECORDS).$$corner.log 2>&1; \
-		grep -E '^model |^row ' $(RECORDS).$$corner.log || true; \
-		if [ -d $(RECORDS)/sim/spec/model/$$corner/records ]; then \
-			mkdir -p $(RECORDS)/$$corner && cp $(RECORDS)/sim/spec/model/$$corner/records/* $(RECORDS)/$$corner/; \
-		else echo "make: no records from the model at $$corner, see $(RECORDS).$$corner.log" >&2; fi; \
-	done
+	@mkdir -p $(RECORDS)
+	@signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) -j $(RECORD_JOBS) \
+		--out $(RECORDS)/sim > $(RECORDS)/sim.log 2>&1; \
+	grep -E '^model |^row ' $(RECORDS)/sim.log || true
 	@missing=""; for corner in $(RECORD_CORNERS); do \
+		if [ -d $(RECORDS)/sim/spec/model/$$corner/records ]; then \
+			mkdir -p $(RECORDS)/$$corner && cp $(RECORDS)/sim/spec/model/$$corner/records/* $(RECORDS)/$$corner/; fi; \
 		for name in transfer psrr noise_budget parameters; do \
 			test -s $(RECORDS)/$$corner/$$name.csv || missing="$$missing $$corner/$$name.csv"; done; done; \
-	if [ -n "$$missing" ]; then echo "make: records missing:$$missing" >&2; exit 1; fi
+	if [ -n "$$missing" ]; then echo "make: records missing:$$missing, see $(RECORDS)/sim.log" >&2; exit 1; fi
 
 # Crossings of the corners, outside CI: each block's shortest bench once per case,
 # and the wake bench where VDDD and VDDA differ. Every case runs; the target fails

@@ -18,7 +18,7 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench flow flow-bench test sim records layout layout-png datasheet crossings clean
+TARGETS = rtl logic-bench flow flow-bench test sim signoff records layout layout-png datasheet crossings clean
 
 .DEFAULT_GOAL := rtl
 .DELETE_ON_ERROR:
@@ -114,6 +114,15 @@ layout-png: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS):
 	@$(MAKE) --no-print-directory layout
+
+# Whole sign-off of every configuration in signoff/, as CI runs it. Only a last line
+# of SIGNOFF PASS is signed off; OPEN means that all that failed is pending.
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # Model records (transfer, PSRR, noise budget, parameters) at each sign-off corner,
 # all corners in one signoff sim. The target fails if a corner left no records.

@@ -18,9 +18,8 @@ RPD powerdown pd 1k
 VHOLD holdsrc 0 0
 RHOLD holdsrc hold 1k
 
-* cells: no difference for the first two conversions, then full scale (+25 fF) for the gain.
-* Full scale must come after the conversion that is read, because it shifts the next one.
-Csense cells 0 c='25f + (time < 15.6u ? 0 : 25f)'
+* cells: full scale (+25 fF) in the wake-up conversion for the gain, then no difference
+Csense cells 0 c='25f + (time < 5.6u ? 25f : 0)'
 Cref cellr 0 25f
 
 Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed
@@ -28,7 +27,7 @@ Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid
 .control
 set num_threads=1
 save time v(outp) v(outn) v(valid) v(trk) v(vddd)
-tran 2n 25.8u 0 20n
+tran 2n 15.8u 0 20n
 let vout = v(outp) - v(outn)
 let vddd = v(vddd)
 let valid = v(valid)

@@ -314,12 +314,12 @@ def on_grid(frequency, values, grid):
 # Transistor-level gain
 
 def transistor_gain(run):
-    """Two-point slope of conversions 2 (-25 fF) and 3 (+25 fF), V/F."""
+    """Two-point slope of conversions 1 (-25 fF) and 2 (+25 fF), V/F."""
     data = post.load(run.folder, "conversions.dat")
     readings = post.readings_of(data)
-    if len(readings) < 3:
-        raise MeasureError(f"{len(readings)} held readings, conversions 2 and 3 are read")
-    low, high = readings[1][1], readings[2][1]
+    if len(readings) < 2:
+        raise MeasureError(f"{len(readings)} held readings, conversions 1 and 2 are read")
+    low, high = readings[0][1], readings[1][1]
     slope = (high - low) / (2 * model.FULL_SCALE)
     if not slope > 0:
         raise MeasureError(f"+25 fF reads {high * 1e3:.2f} mV against {low * 1e3:.2f} mV at -25 fF")

@@ -19,8 +19,8 @@ STEPS_FF = [-25.0, -12.5, 0.0, 12.5, 25.0, -25.0]
 # the wake and offset decks read this conversion after the release of PD
 OFFSET_CONVERSION = 2
 
-# the offset deck's next conversion reads full scale, for the gain of the same run
-OFFSET_FULL_SCALE_CONVERSION = 3
+# the offset deck's wake-up conversion reads full scale, for the gain of the same run
+OFFSET_FULL_SCALE_CONVERSION = 1
 OFFSET_FULL_SCALE_FF = 25.0
 
 # S_az opens as phase 2 starts and the T&H samples as it ends, 7 clock cycles at 4 MHz
@@ -131,7 +131,7 @@ def wake(folder):
 def offset(folder):
     data = load(folder, "offset.dat")
     readings = readings_of(data)
-    if len(readings) < OFFSET_FULL_SCALE_CONVERSION:
+    if len(readings) < max(OFFSET_CONVERSION, OFFSET_FULL_SCALE_CONVERSION):
         raise MeasureError(f"{len(readings)} held readings, conversions {OFFSET_CONVERSION} "
                            f"and {OFFSET_FULL_SCALE_CONVERSION} are read")
     value = readings[OFFSET_CONVERSION - 1][1]

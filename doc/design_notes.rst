@@ -507,6 +507,19 @@ is 9.49 to 9.63 mV/fF, the offset -1.48 to +1.16 fF, and the mean +/- 3 sigma
 -1.96 to +1.45 fF against +/-2.5 fF. Each sample took about 2 minutes on one
 core.
 
+The 4% did not come back when we looked again. With the booster fix in
+place, the offset deck with +25 fF in the wake-up conversion and the reading
+in the second (15.8 us) gave -0.660, -0.061 and +0.236 fF on samples 1 to 3
+at tt, against -0.661, -0.062 and +0.234 fF from the three-conversion deck
+run beside it (``signoff sim signoff/chemcap.toml offset --corner tt
+--samples 3 -j3``, extracted OTA), and gains within 0.1% of each other. The
+staircase says the same, as its step 6 (-25 fF after +25 fF) reads within
+0.01% of step 1 at tt. What moved the second conversion in the first version
+was not found, and that deck was not kept. The offset deck now reads the gain
+from the wake-up conversion, which takes 140 s a sample in place of 210 s in
+that run, and the model's two conversions are the wake-up conversion and the
+next.
+
 Power-down in phase 2
 ---------------------
 

@@ -155,15 +155,18 @@ CMFB plates) are ideal and say so.
        phase 1 loop gain of ``corebed`` broken at the OTA inputs
      - S_in(f), A(f), T1(f)
    * - conversions.sp
-     - the whole channel with its sequencer, three conversions at 0, -25 and
-       +25 fF
-     - the transistor gain, from conversions 2 and 3
+     - the whole channel with its sequencer, two conversions at -25 and
+       +25 fF, the first being the wake-up conversion
+     - the transistor gain, from conversions 1 and 2
 
-The first conversion after wake-up leaves about 4% of its reading in the next
-one, so it reads zero and is not used. Beyond the first, a conversion leaves
-almost nothing in the next. A copy of conversions.sp with the order reversed
-(0, +25, -25 fF, tt, run once outside signoff) gave a slope 0.04% below that of
-the bench, and the +25 fF reading moved by 0.17 mV.
+A conversion leaves almost nothing in the next one, so the deck reads the
+wake-up conversion as the first of its two. A copy of an earlier form of the deck
+with the order reversed (0, +25, -25 fF, tt, run once outside signoff) gave a
+slope 0.04% below that of the bench, and the +25 fF reading moved by 0.17 mV.
+The wake-up conversion itself is within 1% of the next ones (the wake row), and
+at fast_hot it reads 0.6% more than a later conversion of the same cells
+(steps bench, steps 1 and 6), which makes the transistor gain there 0.27% higher
+than the three-conversion form that skipped it gave.
 
 The deck ``supply.sp`` also reads an ideal 10 fF from the supply onto a node
 held like the OTA inputs, and the bench refuses the run unless it reads +10 fF.
@@ -284,8 +287,9 @@ in the README's whole sign-off run, about 0.54 fF per sigma, against the model's
 Records
 -------
 
-``make records`` runs the bench at tt, slow_cold and fast_hot, one after the
-other, and copies each corner's records to ``build/records/CORNER/``. It fails
+``make records`` runs the bench at tt, slow_cold and fast_hot in one ``signoff
+sim`` (three at a time), and copies each corner's records to
+``build/records/CORNER/``. It fails
 if any file is missing. Each file starts with a ``#`` line that names the model
 and the corner.
 
@@ -308,5 +312,6 @@ and the corner.
      - name, value, unit, source
      - every block figure the model used, with the deck and analysis it came from
 
-The bench takes about three minutes on one core, of which the transistor
-conversions take 2.5 minutes and the block runs about 25 s.
+The bench took 160 to 171 s for each corner with the three corners side by
+side (``signoff sim signoff/chemcap.toml model --corner tt,slow_cold,fast_hot
+-j3``), of which the two transistor conversions took 118 to 138 s.

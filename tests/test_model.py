@@ -277,7 +277,7 @@ def blocks(tmp_path):
     write_complex(folder / "supply_vdda.dat", PSRR_GRID, ocm=0.01, iin=0.0, check=2j * np.pi * PSRR_GRID * 10e-15)
     for line in model_bench.BIAS_LINES:
         write_complex(folder / f"supply_{line}.dat", PSRR_GRID, ocm=-3.0, iin=1e-9)
-    held_conversions(folder / "conversions.dat", [0.0, -0.25, 0.25])
+    held_conversions(folder / "conversions.dat", [-0.25, 0.25])
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     environ = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
@@ -320,7 +320,7 @@ def test_evaluate_input_current_check(blocks):
 
 
 def test_evaluate_short_transient_fails(blocks):
-    held_conversions(os.path.join(blocks.folder, "conversions.dat"), [0.0, -0.25])
+    held_conversions(os.path.join(blocks.folder, "conversions.dat"), [-0.25])
     with pytest.raises(MeasureError, match="held readings"):
         model_bench.evaluate(blocks, model_bench.kit_mismatch(os.path.join(CASES, "kit")))
 

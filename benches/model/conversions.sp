@@ -18,10 +18,8 @@ RPD powerdown pd 1k
 VHOLD holdsrc 0 0
 RHOLD holdsrc hold 1k
 
-* Cells: no difference in the first conversion after wake-up, then -25 fF, then +25 fF.
-* The first conversion leaves about 4% of its reading in the next one, so it reads zero
-* and is not used; the steps change early in each auto-zero phase.
-Csense cells 0 c='25f + (time < 5.6u ? 0 : time < 15.6u ? -25f : 25f)'
+* cells: -25 fF in the wake-up conversion, then +25 fF from early in the next auto-zero phase
+Csense cells 0 c='25f + (time < 5.6u ? -25f : 25f)'
 Cref cellr 0 25f
 
 Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed
@@ -29,7 +27,7 @@ Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid
 .control
 set num_threads=1
 save time v(outp) v(outn) v(valid) v(trk) v(vddd)
-tran 2n 25.8u 0 20n
+tran 2n 15.8u 0 20n
 let vout = v(outp) - v(outn)
 let vddd = v(vddd)
 let valid = v(valid)

@@ -104,18 +104,18 @@ def write_offset(folder, values):
 @pytest.mark.parametrize("second", [-12e-3, 12e-3])
 @pytest.mark.parametrize("gain", [8.0e-3, 11.0e-3])
 def test_offset_over_the_measured_gain(tmp_path, second, gain):
-    write_offset(tmp_path, [0.0, second, second + 25 * gain])
+    write_offset(tmp_path, [second + 25 * gain, second])
     assert post.offset(str(tmp_path))["offset_ff"] == pytest.approx(second / gain, rel=1e-3)
 
 
 def test_offset_swapped_full_scale_fails(tmp_path):
-    write_offset(tmp_path, [0.0, 0.01, -0.24])
+    write_offset(tmp_path, [-0.24, 0.01])
     with pytest.raises(MeasureError, match="wrong sign"):
         post.offset(str(tmp_path))
 
 
 def test_offset_missing_conversion_fails(tmp_path):
-    write_offset(tmp_path, [0.0, 0.01])
+    write_offset(tmp_path, [0.25])
     with pytest.raises(MeasureError, match="held readings"):
         post.offset(str(tmp_path))
 

@@ -208,8 +208,8 @@ run that covers it.
      - The offset figure and the amplify noise term divided by the nominal
        10 mV/fF, which is 2.4% low at tt and 7% at slow_cold.
      - Figure wrong
-     - The offset deck adds a third conversion at +25 fF and divides by the
-       gain between the two. The amplify noise term divides by an AC charge
+     - The offset deck puts +25 fF in its wake-up conversion and divides the
+       next conversion by the gain between the two. The amplify noise term divides by an AC charge
        gain of the same run.
      - ``offset`` bench, 30 samples at tt; ``tests/test_post.py``
    * - 3.6

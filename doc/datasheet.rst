@@ -262,8 +262,8 @@ and the output must not be read. On release the sequence above runs and VALID ri
 first good sample.
 
 The figures come from the steps and wake benches of the whole ``.ci/run`` on a
-fresh clone of main at the commit "Noise post: one helper reads the three
-.noise spectra". They are transistor-level runs with the OTA extracted from its
+fresh clone of main at the commit "Design review: the offset deck's gain
+comes from its wake-up conversion". They are transistor-level runs with the OTA extracted from its
 layout and the other blocks from their schematics, one run per corner and no
 mismatch.
 
@@ -330,7 +330,7 @@ The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs
 passives and VDDD 1.08 V) and fast_hot (ff, 1.32 V, 85 C, bcs passives and
 VDDD 1.32 V). The noise bench runs at 85 C at each corner. Every figure in
 the table was printed by the whole ``.ci/run`` on a fresh clone of main at the
-commit "Noise post: one helper reads the three .noise spectra", in
+commit "Design review: the offset deck's gain comes from its wake-up conversion", in
 ``signoff run signoff/chemcap.toml`` and ``signoff run signoff/ota.toml``. In
 the channel benches the OTA is simulated from its extracted layout and the
 other blocks from their schematics. signoff's own table calls these figures
@@ -350,7 +350,7 @@ other blocks from their schematics. signoff's own table calls these figures
      - 8.5 to 11.5
      - 9.77
      - 9.26
-     - 10.35
+     - 10.36
      - transistors, extracted OTA
      - steps
    * - Largest error of a step read at 10 mV/fF (fF)
@@ -363,29 +363,29 @@ other blocks from their schematics. signoff's own table calls these figures
    * - Largest residual of a step from the fitted line (fF)
      - at most 0.5
      - 0.283
-     - 0.256
-     - 0.320
+     - 0.255
+     - 0.316
      - transistors, extracted OTA
      - steps
    * - Input-referred noise at 85 C (fF rms)
      - at most 0.2
-     - 0.184
-     - 0.188
      - 0.181
+     - 0.184
+     - 0.178
      - estimate from .noise and sampled kT/C, transistors, extracted OTA
      - noise
    * - Offset after auto-zero, mean +/- 3 sigma of 30 samples (fF)
      - -2.5 to +2.5
-     - -1.68 to +1.53
+     - -1.66 to +1.52
      - not run
      - not run
      - transistors, extracted OTA, mismatch
      - offset
    * - PSRR at 1 MHz in amplify, worst to best of 10 samples (dB)
      - at least 45
-     - 54.8 to 61.4
-     - 59.1 to 69.0
-     - 52.1 to 56.4
+     - 54.8 to 61.3
+     - 59.2 to 68.7
+     - 52.5 to 56.6
      - transistors, extracted OTA, mismatch
      - psrr
    * - PSRR at 1 MHz, stretch, samples below the limit
@@ -418,16 +418,16 @@ other blocks from their schematics. signoff's own table calls these figures
      - steps
    * - Phase margin, differential loop (deg)
      - at least 60
-     - 81.5
-     - 81.1
-     - 74.3
+     - 84.7
+     - 92.1
+     - 78.6
      - transistors, extracted OTA
      - stability
    * - Phase margin, common-mode loop (deg)
      - at least 45
-     - 77.8
-     - 60.7
-     - 76.2
+     - 79.5
+     - 60.4
+     - 78.8
      - transistors, extracted OTA
      - stability
    * - Bias start-up (us)
@@ -439,9 +439,9 @@ other blocks from their schematics. signoff's own table calls these figures
      - startup
    * - OTA open-loop gain at 10 Hz (dB)
      - at least 70
-     - 77.7
-     - 76.8
-     - 70.6
+     - 77.6
+     - 76.5
+     - 75.5
      - extracted OTA alone, bias schematic as fixture
      - ota_ol
    * - Sequencer bench failures, unknown outputs after reset
@@ -451,26 +451,102 @@ other blocks from their schematics. signoff's own table calls these figures
      - no corner
      - RTL in Icarus
      - logic
+   * - Model gain against the transistor gain (%)
+     - -2 to +2
+     - -0.26
+     - -0.07
+     - -0.54
+     - model, against two transistor conversions with the extracted OTA
+     - model
+   * - Nonlinearity over -25 to +25 fF, stretch (% of the 50 fF span)
+     - at most 0.5
+     - 0.68
+     - 0.65
+     - 0.72
+     - model
+     - model
+   * - Worst setup and hold slack of the routed sequencer, slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 8.48, 0.151
+     - no corner
+     - no corner
+     - OpenROAD flow, routed and extracted
+     - flow
+   * - Routing violations of the sequencer
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - OpenROAD flow
+     - flow
 
-Every binding row that this run measured is met. The model and flow rows
-were not measured (see `Open items`_). The PSRR stretch row is not met, as 7
-of the 30 samples lie below 55 dB, the worst at 52.1 dB (fast_hot sample 8).
-The trials in ``doc/design_notes.rst`` show that most of the remaining supply
-error comes through VBP, which follows VDDA at 1 MHz only as closely as its
-20 pF of decoupling allows. The noise row holds with less than 10% margin at
-every corner, and the OTA gain row holds at fast_hot by 0.6 dB.
+Every binding row is met. Two stretch rows are not. PSRR misses 55 dB in 7 of
+the 30 samples, the worst at 52.5 dB (fast_hot sample 8). The trials in
+``doc/design_notes.rst`` show that most of the remaining supply error comes
+through VBP, which follows VDDA at 1 MHz only as closely as its 20 pF of
+decoupling allows. The nonlinearity on the model is 0.65 to 0.72% of the span
+against 0.5%, which is the bow described under `Model figures`_. The noise row
+holds with less than 10% margin at every corner.
 
 Model figures
 -------------
 
 The Python model (``doc/model.rst``) takes its parameters from block runs at
 the same corner and gives the records that are too long for CI. Its gain is
-compared with the transistor channel in the model bench of the sign-off (row
-model_gain, within 2%). Its nonlinearity over -25 to +25 fF (stretch row, at
-most 0.5% of the span), noise budget by term and PSRR over frequency come
-from ``make records``, which writes ``build/records/CORNER/`` for each
-corner. The three figures below are drawn by ``make datasheet`` from those
-records and from the sign-off run.
+compared with two transistor conversions of the channel in the model bench of
+the sign-off (row model_gain, within 2%), and agrees within 0.54% at every
+corner in the run named above. The transfer curve, the noise budget by term
+and PSRR over frequency come from ``make records``, which runs the same bench
+and writes ``build/records/CORNER/`` for each corner. The figures below were
+drawn by ``make datasheet`` from those records, made by ``make records`` in
+the clone of that run, and from the run's own waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Gain, two-point slope over -25 to +25 fF (mV/fF)
+     - 9.72
+     - 9.22
+     - 10.29
+   * - Transistor gain of the same bench (mV/fF)
+     - 9.75
+     - 9.23
+     - 10.35
+   * - Summing-node shift at zero difference (mV)
+     - +0.4
+     - -25.2
+     - +29.3
+   * - Nonlinearity, largest residual from the fitted line (% of 50 fF)
+     - 0.68
+     - 0.65
+     - 0.72
+   * - Offset after auto-zero, 1 sigma (fF)
+     - 0.57
+     - 0.59
+     - 0.54
+   * - Noise at 85 C: electrode, frozen, amplify, T&H (fF rms)
+     - 0.087, 0.164, 0.050, 0.006
+     - 0.087, 0.162, 0.054, 0.006
+     - 0.087, 0.166, 0.047, 0.006
+   * - Noise at 85 C, total (fF rms)
+     - 0.192
+     - 0.192
+     - 0.193
+   * - PSRR at 1 MHz (dB)
+     - 56.5
+     - 56.7
+     - 54.9
+
+The model's 1-sigma offset of about 0.57 fF agrees with the 30 offset samples
+at tt (-1.66 to +1.52 fF as mean +/- 3 sigma, about 0.53 fF a sigma). Its noise
+lies 4 to 9% above the noise bench, mostly in the amplify term. Its PSRR at
+1 MHz lies within the spread of the ten psrr samples at tt and fast_hot and
+below all of them at slow_cold, where the cause has not been found
+(``doc/model.rst``).
 
 .. figure:: transfer.png
 
@@ -482,7 +558,8 @@ records and from the sign-off run.
 
 The staircase reads -25, -12.5, 0, +12.5, +25 and -25 fF again. Its two
 readings at -25 fF agree within 0.2 fF at every corner, although the second
-follows a full-scale step the other way. The bow of the residual is what the
+follows a full-scale step the other way, and the first is the wake-up
+conversion. The bow of the residual is what the
 gain budget of the architecture expects from the part of the summing-node
 shift that moves with the cell difference (about 0.25 fF).
 
@@ -513,33 +590,51 @@ The OTA is drawn in Magic from the kit's device generators, with a
 common-centroid input pair and a 4 x 4 CMFB capacitor array with dummies. In
 ``signoff run signoff/ota.toml`` of the same CI run it has no KLayout DRC
 error and an LVS match, and every channel bench simulates its capacitance-only
-extraction (755 fF of wiring). ``doc/ota_layout.rst`` describes the floorplan
+extraction (754 fF of wiring). ``doc/ota_layout.rst`` describes the floorplan
 and the wiring.
 
 Sequencer implementation
 ------------------------
 
 The sequencer goes through the kit's stock OpenROAD flow at the 4 MHz clock
-(``make flow``, described in ``doc/flow.rst``). The flow bench of the sign-off
-prints the worst setup and hold slack over the slow and fast corners with a
-5% derate (rows flow_setup and flow_hold, at least 0 ns), the routing
-violations (row flow_route, none allowed) and the leakage on VDDD at the fast
-corner from the fast Liberty. Those figures come from the flow bench and from
-``make flow``, and the sign-off run named above had no flow bench yet.
+(``make flow``, described in ``doc/flow.rst``), with the slow and fast Liberty
+corners and a 5% derate. The flow bench of the run named above printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack, slow corner (ns)
+     - 8.48
+     - at least 0
+   * - Worst hold slack, fast corner (ns)
+     - 0.151
+     - at least 0
+   * - Routing violations
+     - 0
+     - 0
+   * - VDDD leakage, fast Liberty (nW)
+     - 63.7 (48.2 nA at 1.32 V)
+     - none
+
+The leakage is OpenROAD's report_power of the routed block with the kit's
+fast Liberty, which is characterised at 1.32 V and -40 C. The kit has no
+Liberty at 85 C, where the leakage will be higher. The slow Liberty (1.08 V,
+125 C) gives 96.6 nW in the flow run recorded in ``doc/flow.rst``. The
+sequencer's VDDD current is not part of the power-down row, which counts VDDA.
 
 Open items
 ----------
 
-``signoff/pending`` lists what is not done, and each of its rows is still run
-and printed. At the commit named above these were open:
+``signoff/pending`` holds no row. Both configurations ended SIGNOFF PASS in the
+run named above. These figures are missed or short of margin and are stated
+above:
 
-- The model and its row model_gain, with the planted circuit fault that must
-  move a model figure.
-- The sequencer's OpenROAD flow, its rows flow_setup, flow_hold and
-  flow_route, and the planted logic fault.
-- The nonlinearity stretch row, which is measured on the model.
-- The OTA's open-loop gain at fast_hot with VDDA at 1.08 V, which is 67.3 dB
-  against 70 dB in ``make crossings`` and is not mended (``doc/crossings.rst``).
-
-The PSRR stretch row is missed as stated above. The transfer, PSRR and noise
-budget figures of this datasheet are drawn once ``make records`` has run.
+- The PSRR stretch row (55 dB), missed by 7 of the 30 samples.
+- The nonlinearity stretch row (0.5% of the span), 0.72% worst on the model.
+- The noise row holds, but with 8% margin at worst, not the 10% that we aimed
+  for.
+- The model's PSRR at slow_cold lies below every transistor sample, for a
+  reason not found.

@@ -175,9 +175,10 @@ Every parameter goes into ``parameters.csv`` with the run it came from.
 Results
 -------
 
-The figures below were printed by ``signoff sim signoff/chemcap.toml model
---corner C -j1 --out build/model-C`` for each corner, one run each with no
-mismatch, on the extracted OTA and the schematics of the other blocks.
+The figures below were printed by the model bench in the whole ``.ci/run`` on
+a fresh clone at the commit "Design review: the offset deck's gain comes from
+its wake-up conversion", one run for each corner with no mismatch, on the
+extracted OTA and the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -187,17 +188,17 @@ mismatch, on the extracted OTA and the schematics of the other blocks.
      - slow_cold
      - fast_hot
    * - model gain, two-point slope (mV/fF)
-     - 9.722
-     - 9.223
-     - 10.277
-   * - transistor gain, conversions 2 and 3 (mV/fF)
-     - 9.750
-     - 9.238
-     - 10.303
+     - 9.721
+     - 9.222
+     - 10.294
+   * - transistor gain, conversions 1 and 2 (mV/fF)
+     - 9.747
+     - 9.229
+     - 10.350
    * - gain_match_pct, row model_gain, -2 to +2 (%)
-     - -0.29
-     - -0.16
      - -0.26
+     - -0.07
+     - -0.54
    * - nl_pct_fs, stretch row, at most 0.5 (%FS)
      - 0.68
      - 0.65
@@ -205,32 +206,27 @@ mismatch, on the extracted OTA and the schematics of the other blocks.
    * - delta at zero difference (mV)
      - +0.4
      - -25.2
-     - +29.5
+     - +29.3
    * - offset, 1 sigma (fF)
      - 0.57
      - 0.59
-     - 0.53
+     - 0.54
    * - noise at 85 C (fF rms)
-     - 0.193
      - 0.192
-     - 0.195
+     - 0.192
+     - 0.193
    * - PSRR at 1 MHz, 25 fF (dB)
      - 56.5
      - 56.7
      - 54.9
-   * - bench run time, three at once (s)
-     - 186
-     - 210
-     - 179
 
 The nonlinearity stretch row (0.5% of full scale) is missed at every corner. The
 bow of delta leaves 0.33 to 0.36 fF from the fitted line at the ends of the span,
 which is 0.65 to 0.72% of the 50 fF span. The model's figure agrees with the
 steps bench, which fits six conversions with 0.26 to 0.32 fF of residual (README).
 
-The transistor figures to compare with come from ``signoff sim
-signoff/chemcap.toml noise --corner tt,slow_cold,fast_hot -j3`` and ``signoff
-sim signoff/chemcap.toml psrr --corner C --samples 0``, one nominal run each:
+The transistor figures to compare with come from the noise and psrr benches
+of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -241,37 +237,38 @@ sim signoff/chemcap.toml psrr --corner C --samples 0``, one nominal run each:
      - fast_hot
    * - model noise terms: electrode, frozen, amplify, T&H (fF)
      - 0.087, 0.164, 0.050, 0.006
-     - 0.087, 0.163, 0.054, 0.006
-     - 0.087, 0.167, 0.049, 0.006
+     - 0.087, 0.162, 0.054, 0.006
+     - 0.087, 0.166, 0.047, 0.006
    * - model noise (fF rms)
-     - 0.193
      - 0.192
-     - 0.195
+     - 0.192
+     - 0.193
    * - noise bench terms: electrode, frozen, amplify (fF)
-     - 0.087, 0.157, 0.037
-     - 0.087, 0.162, 0.037
-     - 0.087, 0.154, 0.040
+     - 0.087, 0.155, 0.037
+     - 0.087, 0.158, 0.038
+     - 0.087, 0.150, 0.039
    * - noise bench (fF rms)
-     - 0.184
-     - 0.188
      - 0.181
+     - 0.184
+     - 0.178
    * - model PSRR at 1 MHz (dB)
      - 56.5
      - 56.7
      - 54.9
-   * - psrr bench, no mismatch (dB)
-     - 58.2
-     - 64.0
-     - 53.8
+   * - psrr bench, worst to best of 10 samples (dB)
+     - 54.8 to 61.3
+     - 59.2 to 68.7
+     - 52.5 to 56.6
 
-The model's noise is 2 to 8% above the noise bench. Its frozen charge is 0.4 to
-9% higher and its amplify term 22 to 44% higher. The amplify term takes the
+The model's noise is 4 to 9% above the noise bench. Its frozen charge is 2 to
+11% higher and its amplify term 21 to 42% higher. The amplify term takes the
 loop from the OTA's open-loop gain and the computed beta, and leaves out the
 filtering of the tracking T&H.
 
-The model's PSRR is within 2 dB of the nominal transistor figure at tt and
-fast_hot, and 7 dB short of it at slow_cold. We have not found which path makes
-the difference there. At slow_cold the PMOS cascode on the high output works 36
+The model's PSRR lies within the spread of the ten transistor samples at tt and
+fast_hot, and 2.5 dB below the worst of them at slow_cold. While the model was
+built, with the first boosters, a nominal psrr run at slow_cold gave 64.0 dB,
+7 dB above the model. We have not found which path makes the difference there. At slow_cold the PMOS cascode on the high output works 36
 to 56 mV from saturation at full scale (design notes, "Slow_cold waveform"),
 while every block run of the model sits at a balanced output, and the model has
 no path from the supply to the differential output at an unbalanced operating
@@ -280,9 +277,8 @@ are not modelled. At 10 kHz the model gives 44 dB, because VBP tracks the supply
 to only 96% there. That holds for a held amplify phase, and the row is judged at
 1 MHz only.
 
-The offset bench's 30 samples at tt gave a mean +/- 3 sigma of -1.68 to +1.53 fF
-in the README's whole sign-off run, about 0.54 fF per sigma, against the model's
-0.57 fF.
+The offset bench's 30 samples at tt gave a mean +/- 3 sigma of -1.66 to +1.52 fF
+in the same run, about 0.53 fF per sigma, against the model's 0.57 fF.
 
 Records
 -------

@@ -82,8 +82,10 @@ interdigitated device, and XMK1 and XMK2 into four units of two fingers each.
 Sign-off of the drawn OTA
 -------------------------
 
-``signoff run signoff/ota.toml -j 2`` passes: KLayout DRC with no error, LVS
-matched, and the extraction (capacitance only). The planted fault
+``signoff run signoff/ota.toml`` passes in the whole ``.ci/run`` on a fresh
+clone at the commit "Design review: the offset deck's gain comes from its
+wake-up conversion": KLayout DRC with no error, LVS matched, and the
+extraction (capacitance only). The planted fault
 (``tests/faults/pair_finger_gate.patch``, one finger of XM1 strapped to XN)
 is caught by LVS. The open-loop gain row of ``benches/ota_ol.sp`` on the
 extracted OTA, with the bias schematic as the bench's fixture:
@@ -91,19 +93,22 @@ extracted OTA, with the bias schematic as the bench's fixture:
 =========== ========
 Corner      a0 (dB)
 =========== ========
-tt          77.7
-slow_cold   76.7
-fast_hot    70.7
+tt          77.6
+slow_cold   76.5
+fast_hot    75.5
 =========== ========
 
 These equal the schematic figures, because parasitic capacitance does not
-move the DC gain. The fast_hot figure is 0.7 dB above the 70 dB row. At tt
+move the DC gain. Before the boosters were narrowed (design notes, "OTA gain
+at fast_hot with a low supply") fast_hot gave 70.7 dB. The GBW and phase
+margin below were taken with those first boosters. At tt
 the same bench gives a GBW of 18.6 MHz and a phase margin of 79.8 deg on the
 extracted OTA, against 18.3 MHz and 81.8 deg on the schematic
 (``signoff sim signoff/ota.toml ota_ol --corner tt`` and
 ``signoff sim signoff/chemcap.toml ota_ol --corner tt``).
 
-The extraction gives 755 fF of wiring in all (``ota.wiring_fF``). No
+The extraction gives 754 fF of wiring in all (``ota.wiring_fF``, 755 fF with
+the first boosters). No
 capacitance is reported between XP or XN and OP or ON. XP and XN carry
 14.7 fF and 14.6 fF, mostly to TS, and 2.3 fF to each other. VBP carries
 95 fF, 60 fF of it to VDDA and 16 fF to the substrate.

@@ -26,86 +26,98 @@ with a wake-up of a few microseconds.
 | tnh | `cells/tnh.spice` | bottom-plate T&H, C_h = 3 pF per side, outputs on the bottom plates |
 | sequencer | `rtl/chemcap_sequencer.sv` | 4 MHz, 40-cycle conversion, wake-up, HOLD, VALID |
 | top | `cells/chemcap_channel.spice` | wiring and estimated wire loads |
+| model | `chemcap/model.py`, `chemcap/model_bench.py` | Python model of gain, offset, noise and supply rejection, with parameters from block runs (`doc/model.rst`) |
+| flow | `flow/` | the sequencer through the kit's stock OpenROAD flow (`doc/flow.rst`) |
 
 ## Results
 
 Every figure below was printed by the whole `signoff run` of `.ci/run` on a
-fresh clone of main, at the commit "Design notes: say under which load the
-run times were taken". The OTA is simulated extracted from its layout in every
-bench, and the other blocks from their schematics. signoff's own
-table calls these figures "schematic", because only one block is drawn. The
-benches run at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff,
-1.32 V, 85 C), and the noise bench runs at 85 C at each corner.
-`signoff/chemcap.toml` ended SIGNOFF OPEN, open only on the model and flow
-rows, which are not built yet and stand in `signoff/pending`. That clone had
-no lock folder beside it, so the lock check printed N/A there.
+fresh clone of main, at the commit "Design review: the offset deck's gain
+comes from its wake-up conversion". The OTA is simulated extracted from its
+layout in every bench, and the other blocks from their schematics (signoff's
+own table calls these figures "schematic", because only one block is drawn).
+The benches run at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 85 C), and the noise bench runs at 85 C at each corner. Both
+configurations ended SIGNOFF PASS. That clone had no lock folder beside it, so
+the lock check printed N/A there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| gain | 8.5 to 11.5 mV/fF | 9.77 | 9.26 | 10.35 | steps |
+| gain | 8.5 to 11.5 mV/fF | 9.77 | 9.26 | 10.36 | steps |
 | function_tt | at most 2.0 fF | 1.12 | - | - | steps |
-| function | at most 0.5 fF | 0.283 | 0.256 | 0.320 | steps |
+| function | at most 0.5 fF | 0.283 | 0.255 | 0.316 | steps |
 | power | at most 240 uW | 121.9 | - | - | steps |
 | wakeup | at most 5 us | 4.375 | 4.375 | 4.375 | wake |
 | pd_current | at most 100 nA | 2.8 | 1.0 | 50.1 | wake |
-| noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.184 | 0.188 | 0.181 | noise |
-| stability_dm | at least 60 deg | 81.5 | 81.1 | 74.3 | stability |
-| stability_cm | at least 45 deg | 77.8 | 60.7 | 76.2 | stability |
+| noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.181 | 0.184 | 0.178 | noise |
+| stability_dm | at least 60 deg | 84.7 | 92.1 | 78.6 | stability |
+| stability_cm | at least 45 deg | 79.5 | 60.4 | 78.8 | stability |
 | startup | at most 2 us | 1.34 | 1.47 | 1.16 | startup |
-| psrr, worst to best of 10 samples | at least 45 dB | 54.8 to 61.4 | 59.1 to 69.0 | 52.1 to 56.4 | psrr |
-| offset, 30 samples, mean +/- 3 sigma | +/-2.5 fF | -1.68 to +1.53 | - | - | offset |
+| psrr, worst to best of 10 samples | at least 45 dB | 54.8 to 61.3 | 59.2 to 68.7 | 52.5 to 56.6 | psrr |
+| offset, 30 samples, mean +/- 3 sigma | +/-2.5 fF | -1.66 to +1.52 | - | - | offset |
+| model_gain, model against transistors | -2 to +2 % | -0.26 | -0.07 | -0.54 | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | - | - | logic |
+| flow_setup, flow_hold (worst of slow and fast, 5% derate) | at least 0 ns | 8.48, 0.151 | - | - | flow |
+| flow_route | 0 violations | 0 | - | - | flow |
 
-The PSRR stretch row (55 dB) is missed at tt and fast_hot: 7 of the 30 samples
-lie below 55 dB, the worst at 52.1 dB (fast_hot sample 8). The noise row
-holds, but without the 10% margin that we aimed for. The trials are in
-`doc/design_notes.rst`.
+Two stretch rows are missed. PSRR (55 dB) is missed by 7 of the 30 samples,
+the worst at 52.5 dB (fast_hot sample 8). Nonlinearity on the model (0.5% of
+full scale) reads 0.68, 0.65 and 0.72%, because the part of the summing-node
+shift that follows the cell difference bows the transfer by about 0.35 fF at
+the ends of the span. The noise row holds, but without the 10% margin that we
+aimed for. The trials are in `doc/design_notes.rst`.
 
-`signoff/ota.toml` signs off the drawn OTA alone. It ended SIGNOFF PASS, with
-no KLayout DRC error, an LVS match, the capacitance-only extraction
-(755 fF of wiring, 26,922 um2) and the planted layout fault caught by LVS. Its
-one row, on the extracted OTA with the bias schematic as the bench's fixture:
+`signoff/ota.toml` signs off the drawn OTA alone, with no KLayout DRC error,
+an LVS match, the capacitance-only extraction (26,922 um2) and the planted
+layout fault caught by LVS. Its one row, on the extracted OTA with the bias
+schematic as the bench's fixture:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| a0, OTA open-loop gain at 10 Hz | at least 70 dB | 77.7 | 76.8 | 70.6 | ota_ol |
+| a0, OTA open-loop gain at 10 Hz | at least 70 dB | 77.6 | 76.5 | 75.5 | ota_ol |
 
-The planted circuit fault (`tests/faults/baseline_cap_decade.patch`, the
-P-side baseline capacitor typed a decade wide) is caught by the noise row.
+The planted faults, each caught in that run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/baseline_cap_decade.patch` | P-side baseline capacitor typed a decade wide | noise row |
+| `tests/faults/baseline_reference_vicm.patch` | baseline precharge wired to VICM in place of VBH at the channel level | model_gain row |
+| `tests/faults/pair_finger_gate.patch` | one input-pair finger strapped to the other input | LVS of the OTA |
+| `tests/faults/short_wake_precharge.patch` | wake-up precharge one cycle short in the sequencer | logic bench |
 
 The crossings of the corners (slow and cold, fast and hot at 1.08 V, passives
 against transistors, VDDD against VDDA) are run by `make crossings` outside CI,
-and `doc/crossings.rst` records them. Every row of the channel holds there.
-The OTA's open-loop gain falls to 67.3 dB at fast_hot with VDDA at 1.08 V,
-which stands in `signoff/pending`.
+and `doc/crossings.rst` records them. Every row that they run holds there, and
+so does the OTA's 70 dB. `doc/datasheet.rst` is the IP's datasheet.
 
-Benchmark figures, not gates: the whole `.ci/run` took 1175 s on 8 cores.
-The longest ngspice runs inside it, one thread each under the 8-way load, are
-the offset samples (three conversions each) and the steps bench.
+The whole `.ci/run` took 1717 s on 8 cores. The longest parts are the 30
+offset and 30 PSRR samples and the steps bench, and after them the model
+bench under its planted fault.
 
 ## Setup and run
 
 The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog, Magic, Netgen and KLayout, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off tool. Only a last
-line of SIGNOFF PASS from `signoff run` is signed off.
+Verilog, Magic, Netgen, KLayout, OpenROAD with Yosys and the stock flow under
+`$FLOW_HOME`, Python 3, and `signoff`, the project's sign-off tool. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off.
 
 ```
-python3 -m pip install -r requirements.txt && make rtl layout
-make sim BENCH=steps CORNER=tt
+python3 -m pip install -r requirements.txt && make rtl layout sim BENCH=steps CORNER=tt
+python3 -m pip install -r requirements.txt && make test
 ```
 
-The second command runs the staircase at the typical corner and prints the
-readings. The tests run with
+The first runs the staircase at the typical corner and prints its readings.
+The second passes the tests. Other targets:
 
-```
-make test
-```
+| Target | Does |
+|---|---|
+| `make signoff` | `signoff run` of every configuration in `signoff/`, as `.ci/run` does |
+| `make sim BENCH=b CORNER=c` | one bench at one corner |
+| `make flow` | the sequencer through OpenROAD into `build/flow` |
+| `make records` | the model's transfer curve, PSRR over frequency and noise budget at each corner, into `build/records` |
+| `make datasheet` | the datasheet's plots in `doc/`, from a sign-off run and `make records` |
+| `make layout`, `make layout-png` | the OTA layout into `build/layout/ota.gds`, and `doc/ota_layout.png` |
+| `make crossings` | the block benches at the crossed corners (`CROSSING_JOBS=8` for 8 cores) |
 
-and `.ci/run` installs the tools, builds, draws the OTA, tests and runs
+`.ci/run` installs the tools, builds, draws the OTA, tests and runs
 `signoff run` whole on `signoff/chemcap.toml` and `signoff/ota.toml`.
-
-`make layout` draws the OTA into `build/layout/ota.gds`, and `make layout-png`
-draws `doc/ota_layout.png` from it. `make crossings` runs the block benches at
-the crossed corners (29 minutes with `CROSSING_JOBS=8`) and fails at the end
-if any case missed a row or did not run.

@@ -90,9 +90,11 @@ against transistors, VDDD against VDDA) are run by `make crossings` outside CI,
 and `doc/crossings.rst` records them. Every row that they run holds there, and
 so does the OTA's 70 dB. `doc/datasheet.rst` is the IP's datasheet.
 
-The whole `.ci/run` took 1717 s on 8 cores. The longest parts are the 30
-offset and 30 PSRR samples and the steps bench, and after them the model
-bench under its planted fault.
+The whole `.ci/run` took 1717 s on 8 cores in that run. With the longest
+single runs started first (the commit "Channel configuration: the longest
+single runs start first", same figures) it took 1440 s. The 30 offset and 30
+PSRR samples take about 70% of the core time, and the model bench under its
+planted fault about five minutes at the end.
 
 ## Setup and run
 

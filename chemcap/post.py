@@ -101,8 +101,8 @@ def steps(folder):
     }
 
 
-def wake(folder):
-    data = load(folder, "wake.dat")
+def power_down_interval(data):
+    """The one rise of PD during a wake run and its release after it, s."""
     time = measure.column(data, "time")
     pd = measure.column(data, "pd")
     threshold = logic_threshold(data)
@@ -114,7 +114,16 @@ def wake(folder):
     after = falls[falls > down]
     if len(after) != 1:
         raise MeasureError("the wake deck must release PD once after raising it")
-    release = after[0]
+    return float(down), float(after[0])
+
+
+def wake(folder):
+    return wake_figures(load(folder, "wake.dat"))
+
+
+def wake_figures(data):
+    time = measure.column(data, "time")
+    down, release = power_down_interval(data)
 
     # leakage over the last 40% of power-down, once the nodes have discharged,
     # ending 50 ns before the release so that no start-up current is averaged in

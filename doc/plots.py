@@ -195,21 +195,6 @@ def staircase_readings(folder):
     return np.array(post.STEPS_FF), values, line_residuals(post.STEPS_FF, values)
 
 
-def release_time(data):
-    """The one fall of PD after its one rise during the run."""
-    time = measure.column(data, "time")
-    pd = measure.column(data, "pd")
-    threshold = post.logic_threshold(data)
-    rises = post.rising_edges(time, pd, threshold)
-    if len(rises) != 1:
-        raise MeasureError(f"PD must rise once during the run, not {len(rises)} times")
-    falls = post.falling_edges(time, pd, threshold)
-    falls = falls[falls > rises[0]]
-    if len(falls) != 1:
-        raise MeasureError("PD must be released once after it rises")
-    return float(falls[0])
-
-
 def worst_by_corner(figures, lowest=True):
     return {corner: measure.worst(values, lowest) for corner, values in figures.items()}
 
@@ -243,8 +228,8 @@ def load_wakeup(build, corners, rows):
             "vout": measure.column(data, "vout"),
             "valid": measure.column(data, "valid"),
             "pd": measure.column(data, "pd"),
-            "release": release_time(data),
-            "wake_us": post.wake(folder)["wake_us"],
+            "release": post.power_down_interval(data)[1],
+            "wake_us": post.wake_figures(data)["wake_us"],
         }
     return inputs
 

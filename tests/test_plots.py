@@ -181,7 +181,8 @@ def test_staircase_readings(tmp_path):
 
 def test_release_time(tmp_path):
     write_wake(tmp_path, 0.25, release=18e-6)
-    assert plots.release_time(post.load(str(tmp_path), "wake.dat")) == pytest.approx(18e-6, abs=0.1e-6)
+    data = post.load(str(tmp_path), "wake.dat")
+    assert post.power_down_interval(data)[1] == pytest.approx(18e-6, abs=0.1e-6)
 
 
 @pytest.mark.parametrize("samples", [(58.0, 52.5, 61.0), (61.0, 58.0, 52.5)])

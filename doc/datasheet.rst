@@ -628,9 +628,9 @@ sequencer's VDDD current is not part of the power-down row, which counts VDDA.
 Open items
 ----------
 
-``signoff/pending`` holds no row. Both configurations ended SIGNOFF PASS in the
-run named above. These figures are missed or short of margin and are stated
-above:
+``signoff/pending`` holds only the two missed stretch rows, which gate nothing.
+Both configurations ended SIGNOFF PASS in the run named above. These figures
+are missed or short of margin and are stated above:
 
 - The PSRR stretch row (55 dB), missed by 7 of the 30 samples.
 - The nonlinearity stretch row (0.5% of the span), 0.72% worst on the model.

@@ -94,9 +94,10 @@ sim: rtl
 	@for log in $(BUILD)/signoff/chemcap.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)*/post.log; do \
 		if [ -f "$$log" ]; then cat "$$log"; fi; done
 
-# OTA layout
+# Layouts: every layout/CELL.tcl writes build/layout/CELL.gds
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUT_GDS = $(BUILD)/layout/ota.gds
 LAYOUT_PNG = doc/ota_layout.png
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
@@ -105,9 +106,14 @@ layout:
 	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "make: $(MAGIC) not found, Magic is needed" >&2; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) not found, set PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(BUILD)/layout
-	@rm -f $(LAYOUT_GDS)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > $(BUILD)/layout.log 2>&1 < /dev/null || { cat $(BUILD)/layout.log >&2; exit 1; }
-	@test -s $(LAYOUT_GDS) || { cat $(BUILD)/layout.log >&2; echo "make: Magic wrote no $(LAYOUT_GDS)" >&2; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f $(BUILD)/layout/$$cell.gds; \
+		echo "$(MAGIC) layout/$$cell.tcl"; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > $(BUILD)/layout/$$cell.log 2>&1 < /dev/null \
+			|| { cat $(BUILD)/layout/$$cell.log >&2; exit 1; }; \
+		test -s $(BUILD)/layout/$$cell.gds \
+			|| { cat $(BUILD)/layout/$$cell.log >&2; echo "make: Magic wrote no $(BUILD)/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_KLAYOUT) layout/ota_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)

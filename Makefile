@@ -18,11 +18,35 @@ COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = rtl logic-bench flow flow-bench test sim signoff records layout layout-png datasheet crossings clean
+TARGETS = help rtl logic-bench flow flow-bench test sim signoff records layout layout-png datasheet crossings clean
 
-.DEFAULT_GOAL := rtl
+# Folders that are no target, which make would otherwise call up to date
+FOLDERS = benches cells chemcap doc
+
+.DEFAULT_GOAL := help
 .DELETE_ON_ERROR:
-.PHONY: $(TARGETS) icarus
+.PHONY: $(TARGETS) $(FOLDERS) tests icarus layout-built
+
+help:
+	@echo "make targets:"
+	@echo "  rtl          sequencer for d_cosim (build/rtl), needed by every channel bench"
+	@echo "  layout       every drawn cell from layout/CELL.tcl into build/layout/CELL.gds"
+	@echo "  test         Python tests (pytest)"
+	@echo "  sim          one bench at one corner, e.g. make sim BENCH=steps CORNER=tt"
+	@echo "  signoff      signoff run of every configuration in signoff/, as CI runs it"
+	@echo "  logic-bench  sequencer self-checking and reset benches in Icarus"
+	@echo "  flow         sequencer through OpenROAD into build/flow"
+	@echo "  flow-bench   flow, then its slack and violations"
+	@echo "  records      model records at each corner into build/records"
+	@echo "  datasheet    datasheet plots in doc/ from a sign-off run and make records"
+	@echo "  layout-png   doc/ota_layout.png from the drawn OTA"
+	@echo "  crossings    block benches at the crossed corners, outside CI"
+	@echo "  clean        remove build/"
+
+tests: test
+
+$(FOLDERS):
+	@echo "make: '$@' is a folder, not a target (targets: $(TARGETS))" >&2; exit 1
 
 # Tool check
 icarus:
@@ -77,20 +101,23 @@ test:
 # first; this target runs no simulation
 datasheet:
 	@$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || { echo "make: numpy and matplotlib are needed (pip install -r requirements.txt)" >&2; exit 1; }
+	@test -f $(BUILD)/signoff/chemcap/spec/values.csv || { echo "make: $(BUILD)/signoff/chemcap/spec/values.csv is missing, run make signoff (or signoff run $(CONFIG)) first" >&2; exit 1; }
+	@test -d $(RECORDS) || { echo "make: $(RECORDS) is missing, run make records first" >&2; exit 1; }
 	$(PYTHON) doc/plots.py $(BUILD)
 
 # One bench at one corner while designing, e.g. make sim BENCH=steps CORNER=tt
 CONFIG = signoff/chemcap.toml
-BENCH_NAMES := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CONFIG))
+BENCH_NAMES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"$$/\1/p;}' $(CONFIG))
 CORNER_NAMES := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$$/\1/p;}' signoff/chemcap.limits.toml)
 CORNER ?= tt
 
-sim: rtl
+sim: rtl layout-built
 	@test -n "$(BENCH)" || { echo "make: say which bench, e.g. make sim BENCH=steps (benches: $(BENCH_NAMES))" >&2; exit 1; }
 	@case " $(BENCH_NAMES) " in *" $(BENCH) "*) ;; *) echo "make: unknown bench '$(BENCH)' (benches: $(BENCH_NAMES))" >&2; exit 1 ;; esac
 	@case " $(CORNER_NAMES) " in *" $(CORNER) "*) ;; *) echo "make: unknown corner '$(CORNER)' (corners: $(CORNER_NAMES))" >&2; exit 1 ;; esac
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	@echo "signoff sim $(CONFIG) $(BENCH) --corner $(CORNER): a channel bench takes 2 to 6 minutes and prints its figures at the end"
+	@signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 	@for log in $(BUILD)/signoff/chemcap.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)*/post.log; do \
 		if [ -f "$$log" ]; then cat "$$log"; fi; done
 
@@ -114,6 +141,11 @@ layout:
 		test -s $(BUILD)/layout/$$cell.gds \
 			|| { cat $(BUILD)/layout/$$cell.log >&2; echo "make: Magic wrote no $(BUILD)/layout/$$cell.gds" >&2; exit 1; }; \
 	done
+
+# The channel benches simulate the drawn cells' extractions, so they need the GDS.
+layout-built:
+	@for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/layout/$$cell.gds \
+		|| { echo "make: $(BUILD)/layout/$$cell.gds is missing, run make layout first" >&2; exit 1; }; done
 
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_KLAYOUT) layout/ota_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)

@@ -39,3 +39,41 @@ def test_post_rejects_missing_folder(tmp_path):
                             capture_output=True, text=True, cwd=ROOT, timeout=60)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def test_plain_make_lists_the_targets():
+    result = make()
+    assert result.returncode == 0
+    for target in ("rtl", "layout", "test", "sim", "signoff", "datasheet"):
+        assert f"  {target} " in result.stdout
+
+
+def test_folder_name_is_no_target():
+    result = make("doc")
+    assert result.returncode != 0
+    assert "'doc' is a folder" in result.stderr
+
+
+def test_tests_runs_the_tests():
+    result = make("-n", "tests")
+    assert result.returncode == 0
+    assert "pytest" in result.stdout
+
+
+def test_sim_lists_benches_only():
+    result = make("sim")
+    benches = result.stderr.split("(benches: ")[1]
+    assert "steps" in benches
+    assert " ota " not in f" {benches.rstrip(')').strip()} ".replace(")", " ")
+
+
+def test_sim_names_the_missing_layout(tmp_path):
+    result = make("sim", "BENCH=steps", f"BUILD={tmp_path}")
+    assert result.returncode != 0
+    assert "run make layout first" in result.stderr
+
+
+def test_datasheet_names_the_missing_run(tmp_path):
+    result = make("datasheet", f"BUILD={tmp_path}")
+    assert result.returncode != 0
+    assert "run make signoff" in result.stderr

@@ -333,6 +333,10 @@ let gap_sa_sb_ns = gap_sa_sb * 1e9
 let gap_tb_p2_ns = gap_tb_p2 * 1e9
 let gap_tie_sa_ns = gap_tie_sa * 1e9
 let gap_pd_p2_p1d_ns = gap_pd_p2_p1d * 1e9
+let gap_min_ns = gap_p1_p2_ns
+foreach gap gap_p1_p1d_ns gap_tb_ti_ns gap_ti_th_ns gap_sa_ra_ns gap_sb_rb_ns gap_sa_sb_ns gap_tb_p2_ns gap_tie_sa_ns gap_pd_p2_p1d_ns
+  let gap_min_ns = min(gap_min_ns, $gap)
+end
 echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
 echo "gap_p1_p1d_ns = $&gap_p1_p1d_ns"
 echo "gap_tb_ti_ns = $&gap_tb_ti_ns"
@@ -343,6 +347,7 @@ echo "gap_sa_sb_ns = $&gap_sa_sb_ns"
 echo "gap_tb_p2_ns = $&gap_tb_p2_ns"
 echo "gap_tie_sa_ns = $&gap_tie_sa_ns"
 echo "gap_pd_p2_p1d_ns = $&gap_pd_p2_p1d_ns"
+echo "gap_min_ns = $&gap_min_ns"
 echo "i_pd_na = $&i_pd_na"
 echo "i_vddd_na = $&i_vddd_na"
 .endc

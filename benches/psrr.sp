@@ -8,14 +8,14 @@ chemcap channel: differential supply rejection at 1 MHz in a held amplify phase
 VDDA vdda 0 dc {vdd} sin({vdd} 10m 1meg)
 VDDD vddd 0 {vddd}
 
-* HOLD rises in the auto-zero of the second conversion, so its amplify phase is held
+* HOLD is high from the start, so the amplify phase of the wake-up conversion is held
 VCLK clock 0 pulse(0 {vddd} 125n 1n 1n 124n 250n)
 RCLK clock clk 100
 VRST reset 0 pwl(0 0 100n 0 101n {vddd})
 RRST reset rst_n 1k
 VPD powerdown 0 pwl(0 {vddd} 200n {vddd} 201n 0)
 RPD powerdown pd 1k
-VHOLD holdsrc 0 pwl(0 0 8u 0 8.001u {vddd})
+VHOLD holdsrc 0 {vddd}
 RHOLD holdsrc hold 1k
 
 * cells, full-scale difference
@@ -27,7 +27,7 @@ Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid
 .control
 set num_threads=1
 save time v(xbed.xdut.op) v(xbed.xdut.on) v(sh) v(hold) v(vdda) v(vddd)
-tran 2n 19.5u 0 20n
+tran 2n 9.5u 0 20n
 let vdiff = v(xbed.xdut.op) - v(xbed.xdut.on)
 let vdda = v(vdda)
 let vddd = v(vddd)

@@ -27,6 +27,10 @@ OFFSET_FULL_SCALE_FF = 25.0
 # later. Frozen charge that is still on the OTA input by then is read again and cancels.
 AMPLIFY_PHASE_S = 1.75e-6
 
+# the PSRR fit skips the settling of the held amplify phase and spans at least 4 periods
+PSRR_SETTLE_S = 2e-6
+PSRR_PERIODS = 4
+
 
 def load(folder, name):
     return measure.read_wrdata(os.path.join(folder, name))
@@ -162,9 +166,13 @@ def psrr(folder, frequency=1e6):
     window = hold & sh
     if np.count_nonzero(window) < 8:
         raise MeasureError("the amplify phase is never held")
-    # skip the first microsecond of the held amplify phase, where it still settles
-    start = time[window][0] + 1e-6
+    # The first 2 us of the amplify phase still settle after wake-up, and a fit over
+    # fewer than 4 periods of the ripple would read that tail as ripple.
+    start = time[window][0] + PSRR_SETTLE_S
     window &= time >= start
+    if time[window][-1] - start < PSRR_PERIODS / frequency:
+        raise MeasureError(f"the held amplify phase gives {(time[window][-1] - start) * 1e6:.2f} us "
+                           f"after settling, under {PSRR_PERIODS} periods of the ripple")
     ripple = measure.sine_line_fit(time[window], measure.column(data, "vdda")[window], frequency)
     output = measure.sine_line_fit(time[window], measure.column(data, "vdiff")[window], frequency)
     print(f"ripple {ripple['amplitude'] * 1e3:.3f} mV, output {output['amplitude'] * 1e6:.3f} uV")

@@ -120,18 +120,35 @@ def test_offset_missing_conversion_fails(tmp_path):
         post.offset(str(tmp_path))
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_psrr_fits_held_phase(tmp_path, sign):
-    time = np.linspace(0, 19.5e-6, 39001)
-    sh = np.where(time > 12.9e-6, VDDD, 0.0)
-    hold = np.where(time > 8e-6, VDDD, 0.0)
+def write_psrr(path, sign, end=9.5e-6, settling=0.0):
+    time = np.linspace(0, end, int(end / 0.5e-9) + 1)
+    sh = np.where(time > 2.9e-6, VDDD, 0.0)
+    hold = np.full_like(time, VDDD)
     vdda = 1.2 + 10e-3 * np.sin(2 * math.pi * 1e6 * time)
     # 10 uV of ripple on a drifting output: 60 dB
     vdiff = 0.25 + sign * 10e-6 * np.sin(2 * math.pi * 1e6 * time + 1.0) + sign * 500 * time
-    vdiff[time < 12.9e-6] = 0.0
-    write_columns(tmp_path / "psrr.dat", {"time": time, "vdiff": vdiff, "sh": sh, "hold": hold,
-                                          "vdda": vdda, "vddd": np.full_like(time, VDDD)})
+    vdiff += settling * np.exp(-(time - 2.9e-6) / 0.3e-6)
+    vdiff[time < 2.9e-6] = 0.0
+    write_columns(path / "psrr.dat", {"time": time, "vdiff": vdiff, "sh": sh, "hold": hold,
+                                      "vdda": vdda, "vddd": np.full_like(time, VDDD)})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_psrr_fits_held_phase(tmp_path, sign):
+    write_psrr(tmp_path, sign)
     assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_psrr_skips_the_settling(tmp_path):
+    # a 1 mV tail with 0.3 us time constant is down to 1 nV after 2 us
+    write_psrr(tmp_path, 1, settling=1e-3)
+    assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_psrr_short_window_fails(tmp_path):
+    write_psrr(tmp_path, 1, end=7.5e-6)
+    with pytest.raises(MeasureError, match="under 4 periods"):
+        post.psrr(str(tmp_path))
 
 
 def test_psrr_without_hold_fails(tmp_path):

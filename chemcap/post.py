@@ -27,6 +27,11 @@ OFFSET_FULL_SCALE_FF = 25.0
 # later. Frozen charge that is still on the OTA input by then is read again and cancels.
 AMPLIFY_PHASE_S = 1.75e-6
 
+# electrode step, and the largest summing-node shift the gain budget allows (+/-62 mV
+# at fast_hot with a full-scale reference electrode)
+ELECTRODE_STEP_V = 0.6
+MAX_SHIFT_V = 0.1
+
 # the PSRR fit skips the settling of the held amplify phase and spans at least 4 periods
 PSRR_SETTLE_S = 2e-6
 PSRR_PERIODS = 4
@@ -199,9 +204,17 @@ def startup(folder):
     return {"t_start_us": measure.worst([figures["t_ramp_us"], figures["t_pd_us"]], lowest=False)}
 
 
+def signal_step(shift):
+    """Voltage that a cell sees in the amplify phase: the electrode step less the shift."""
+    if not abs(shift) < MAX_SHIFT_V:
+        raise MeasureError(f"the summing nodes shift by {shift * 1e3:.1f} mV, beyond "
+                           f"{MAX_SHIFT_V * 1e3:.0f} mV, so the switched copy did not convert")
+    return ELECTRODE_STEP_V - shift
+
+
 def noise(folder):
     figures = load_figures(folder, "noise.txt", ("temp_c", "cktc_f", "cel_f", "charge_gain_re",
-                                                 "charge_gain_im", "rppd_ohm", "rppd_density"))
+                                                 "charge_gain_im", "rppd_ohm", "rppd_density", "shift_v"))
     kelvin = figures["temp_c"] + 273.15
 
     # A silent rppd would leave the bias noise out of the estimate.
@@ -222,15 +235,19 @@ def noise(folder):
     print(f"frozen charge {q_autozero * 1e18:.1f} aC rms, as kT/C of "
           f"{q_autozero ** 2 / (2 * measure.BOLTZMANN * kelvin) * 1e15:.0f} fF a side")
 
-    # phi2: held output noise over the charge gain of the same corner
-    gain = measure.charge_gain(figures["charge_gain_re"], figures["charge_gain_im"])
+    # A cell of 1 fF delivers the electrode step less the summing-node shift of this corner.
+    step = signal_step(figures["shift_v"])
+    print(f"summing-node shift {figures['shift_v'] * 1e3:+.2f} mV, signal step {step:.4f} V")
+
+    # phi2: held output noise over the charge gain of the same corner, which the deck
+    # measures with the nominal step
+    gain = measure.charge_gain(figures["charge_gain_re"], figures["charge_gain_im"]) * step / ELECTRODE_STEP_V
     print(f"charge gain {gain * 1e-12:.3f} mV/fF")
     v_amplify = measure.integrate_density(*spectrum(folder, "noise_phi2.dat"))
 
     # electrode precharge, both sides
     q_precharge = math.sqrt(2) * measure.ktc_charge(figures["temp_c"], figures["cel_f"])
 
-    step = 0.6
     terms = {
         "precharge": q_precharge / step,
         "autozero": q_autozero / step,

@@ -203,7 +203,7 @@ def lorentzian_charge(frequency, capacitance, resistance):
     return capacitance * thermal / np.sqrt(1 + (2 * math.pi * frequency * resistance * capacitance) ** 2)
 
 
-def write_noise(folder, ktc_scale=1.0, gain_re=-9e-3, gain_im=1e-5, rppd=RPPD_LINES):
+def write_noise(folder, ktc_scale=1.0, gain_re=-9e-3, gain_im=1e-5, rppd=RPPD_LINES, shift=0.0):
     frequency = np.logspace(1, 10, 3601)
     write_columns(folder / "noise_ktc.dat", {
         "frequency": frequency,
@@ -218,7 +218,7 @@ def write_noise(folder, ktc_scale=1.0, gain_re=-9e-3, gain_im=1e-5, rppd=RPPD_LI
     write_columns(folder / "noise_phi2.dat", {"frequency": frequency, "onoise": phi2})
     (folder / "noise.txt").write_text(
         f"charge_gain_re = {gain_re}\ncharge_gain_im = {gain_im}\ncktc_f = 500e-15\n"
-        "cel_f = 275e-15\ntemp_c = 85\n" + rppd)
+        f"cel_f = 275e-15\ntemp_c = 85\nshift_v = {shift}\n" + rppd)
 
 
 def test_noise_sums_terms(tmp_path):
@@ -229,6 +229,22 @@ def test_noise_sums_terms(tmp_path):
     amplify = 300e-6 / 9e12
     expected = math.sqrt(precharge ** 2 + autozero ** 2 + amplify ** 2) * 1e15
     assert figures["noise_ff_rms"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_noise_refers_by_the_shifted_step(tmp_path, shift):
+    write_noise(tmp_path)
+    nominal = post.noise(str(tmp_path))["noise_ff_rms"]
+    write_noise(tmp_path, shift=shift)
+    shifted = post.noise(str(tmp_path))["noise_ff_rms"]
+    # every term scales with 0.6 V over the step less the shift: 5.3% up or 4.8% down
+    assert shifted / nominal == pytest.approx(0.6 / (0.6 - shift), rel=1e-6)
+
+
+def test_noise_wild_shift_fails(tmp_path):
+    write_noise(tmp_path, shift=0.3)
+    with pytest.raises(MeasureError, match="did not convert"):
+        post.noise(str(tmp_path))
 
 
 def test_noise_uses_the_measured_gain(tmp_path):

@@ -147,7 +147,7 @@ def test_make_datasheet_without_a_run_fails(tmp_path):
     result = subprocess.run(["make", "-s", "-C", ROOT, "datasheet", f"BUILD={tmp_path / 'absent'}"],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
-    assert "cannot read" in result.stderr
+    assert "run make signoff" in result.stderr
 
 
 # readers and figures

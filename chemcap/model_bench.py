@@ -144,13 +144,6 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def device(instances, name):
-    for instance in instances:
-        if instance[0].lower() == name.lower():
-            return instance
-    raise MeasureError(f"no device {name}")
-
-
 # Kit mismatch coefficients
 
 def kit_mismatch(pdk_root):
@@ -206,6 +199,54 @@ def offset_devices(netlist):
     if not any(role == "pair_xp" for _, role, *_ in roles):
         raise MeasureError("found no input pair in the OTA's netlist")
     return roles
+
+
+# Switches of the switch network on the P side, by their nets, so that the schematic and
+# the extraction are read alike: kind, gate, the two ends, the copy of passives.sp in
+# which the switch is closed, and the share of its channel charge on the summing node.
+SWITCHES = {
+    "az": ("nmos", "p1", {"xp", "on"}, "x1", 0.5),
+    "pre": ("pmos", "p1db", {"els", "vpre"}, "x1", 0.5),
+    "sh": ("nmos", "p2", {"els", "xp"}, "x2", 1.0),
+}
+
+
+def switch_devices(netlist):
+    """Each P-side switch's devices in swnet, (name, width, length), by its nets."""
+    found = {role: [] for role in SWITCHES}
+    for name, nodes, kind, sizes in subcircuit(netlist, "swnet"):
+        if len(nodes) != 4:
+            continue
+        for role, (switch_kind, gate, ends, _, _) in SWITCHES.items():
+            if kind == "sg13_lv_" + switch_kind and nodes[1] == gate and {nodes[0], nodes[2]} == ends:
+                found[role].append((name.lower(), size(sizes, "w"), size(sizes, "l")))
+    missing = [role for role, devices in found.items() if not devices]
+    if missing:
+        raise MeasureError(f"swnet has no {', '.join(missing)} switch on the P side")
+    return found
+
+
+def gate_capacitance_lines(switches):
+    """Lines for passives.sp that write each switch's gate capacitance, summed over its devices."""
+    lines = []
+    for role, devices in switches.items():
+        kind, _, _, copy, _ = SWITCHES[role]
+        lines.append(f"let cgg_{role} = 0")
+        for name, _, _ in devices:
+            lines.append(f"let cgg_{role} = cgg_{role} + @n.{copy}.{name}.nsg13_lv_{kind}[cgg]")
+        lines.append(f'echo "cgg_{role} = $&cgg_{role}" >> passives.txt')
+    return lines
+
+
+def baseline_area(netlist):
+    """Area of the P-side baseline capacitor, every unit between XP and BP, m2."""
+    area = 0.0
+    for _, nodes, kind, sizes in subcircuit(netlist, "swnet"):
+        if kind == "cap_cmim" and set(nodes[:2]) == {"xp", "bp"}:
+            area += size(sizes, "w") * size(sizes, "l")
+    if not area > 0:
+        raise MeasureError("swnet has no baseline capacitor between XP and BP")
+    return area
 
 
 def operating_point_lines(devices, instance="xamp.xota"):
@@ -385,19 +426,18 @@ def evaluate(run, mismatch):
                      for d, v, r in zip(delta, transfer, residual)]
 
     # offset
-    netlist = subcircuit(run.netlist, "swnet")
     devices = offset_devices(run.netlist)
     points = measure.read_figures(os.path.join(run.folder, "loads_devices.txt"))
     sigma_vos = keep("ota_sigma_vos", ota_sigma_vos(devices, points, mismatch) * 1e3, "mV",
                      "loads, gm and ids of the OTA pair, sinks and sources with the kit's coefficients") * 1e-3
-    _, _, _, baseline_sizes = device(netlist, "XCB_P")
-    baseline_sigma = mismatch["mim"] / math.sqrt(size(baseline_sizes, "w") * size(baseline_sizes, "l"))
-    keep("baseline_sigma", baseline_sigma * 100, "%", "kit MIM mismatch over the area of XCB_P")
+    baseline_sigma = mismatch["mim"] / math.sqrt(baseline_area(run.netlist))
+    keep("baseline_sigma", baseline_sigma * 100, "%", "kit MIM mismatch over the area of the P-side C_b")
     charges = []
-    for name, share, gate in (("XAZ_P", 0.5, "cgg_az"), ("XPRE_P", 0.5, "cgg_pre"), ("XSH_P", 1.0, "cgg_sh")):
-        _, _, kind, sizes = device(netlist, name)
-        threshold = pelgrom(mismatch[kind[-4:], "delvto"], size(sizes, "w"), size(sizes, "l"))
-        charges.append(share * passives[gate] * threshold)
+    for role, switch in switch_devices(run.netlist).items():
+        kind, _, _, _, share = SWITCHES[role]
+        width = sum(width for _, width, _ in switch)
+        threshold = pelgrom(mismatch[kind, "delvto"], width, switch[0][2])
+        charges.append(share * passives["cgg_" + role] * threshold)
     offset_terms = {
         "ota": model.ota_offset_term(channel, sigma_vos),
         "baseline": model.baseline_mismatch_term(channel, baseline_sigma),
@@ -485,7 +525,7 @@ def evaluate(run, mismatch):
 
 
 def run_blocks(run):
-    simulate(run, "passives")
+    simulate(run, "passives", gate_capacitance_lines(switch_devices(run.netlist)))
     simulate(run, "amplifier")
     simulate(run, "supply")
     stale = os.path.join(run.folder, "loads_devices.txt")

@@ -335,3 +335,35 @@ def test_records_name_their_corner(tmp_path):
 def test_bench_outside_signoff_fails():
     with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
         model_bench.Run({})
+
+
+def test_switches_by_their_nets_in_the_schematic():
+    switches = model_bench.switch_devices(os.path.join(CASES, "model_cells.spice"))
+    assert switches["az"] == [("xaz_p", pytest.approx(2e-6), pytest.approx(0.13e-6))]
+    assert [name for name, _, _ in switches["pre"]] == ["xpre_p"]
+    assert [name for name, _, _ in switches["sh"]] == ["xsh_p"]
+
+
+def test_switches_by_their_nets_in_an_extraction():
+    # S_az split into two fingers with either end first; the N side is left out
+    switches = model_bench.switch_devices(os.path.join(CASES, "model_cells_extracted.spice"))
+    assert [name for name, _, _ in switches["az"]] == ["x6", "x7"]
+    assert sum(width for _, width, _ in switches["az"]) == pytest.approx(2e-6)
+    assert [name for name, _, _ in switches["sh"]] == ["x1"]
+    lines = model_bench.gate_capacitance_lines(switches)
+    assert "let cgg_az = cgg_az + @n.x1.x7.nsg13_lv_nmos[cgg]" in lines
+    assert "let cgg_sh = cgg_sh + @n.x2.x1.nsg13_lv_nmos[cgg]" in lines
+
+
+def test_baseline_area_sums_the_p_side_units():
+    area = model_bench.baseline_area(os.path.join(CASES, "model_cells_extracted.spice"))
+    assert area == pytest.approx(3 * 2.47e-6 ** 2)
+    assert model_bench.baseline_area(os.path.join(CASES, "model_cells.spice")) == pytest.approx(100e-12)
+
+
+def test_missing_switch_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    text = open(os.path.join(CASES, "model_cells_extracted.spice")).read()
+    netlist.write_text(text.replace("X1 XP P2 ELS", "X1 XP P1 ELS"))
+    with pytest.raises(MeasureError, match="no sh switch"):
+        model_bench.switch_devices(str(netlist))

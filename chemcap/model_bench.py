@@ -144,13 +144,6 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def device(instances, name):
-    for instance in instances:
-        if instance[0].lower() == name.lower():
-            return instance
-    raise MeasureError(f"no device {name}")
-
-
 # Kit mismatch coefficients
 
 def kit_mismatch(pdk_root):
@@ -206,6 +199,51 @@ def offset_devices(netlist):
     if not any(role == "pair_xp" for _, role, *_ in roles):
         raise MeasureError("found no input pair in the OTA's netlist")
     return roles
+
+
+# Switch network parts of the offset model, by their nets, so that an extracted
+# layout (devices renumbered, fingers and capacitor units apart) reads as the schematic
+SWITCH_ROLES = {
+    "az": ("sg13_lv_nmos", "p1", {"xp", "on"}),
+    "pre": ("sg13_lv_pmos", "p1db", {"els", "vpre"}),
+    "sh": ("sg13_lv_nmos", "p2", {"els", "xp"}),
+}
+
+
+def swnet_parts(netlist):
+    """The area of the P-side baseline capacitor (every cap_cmim from XP to BP), and
+    for each P-side switch of SWITCH_ROLES its fingers as (name, kind, w, l)."""
+    instances = subcircuit(netlist, "swnet")
+    area = sum(size(sizes, "w") * size(sizes, "l") for _, nodes, kind, sizes in instances
+               if kind == "cap_cmim" and nodes[:2] == ["xp", "bp"])
+    if not area > 0:
+        raise MeasureError("found no baseline capacitor from XP to BP in the switch network")
+    switches = {}
+    for role, (model_name, gate, ends) in SWITCH_ROLES.items():
+        fingers = [(name.lower(), kind, size(sizes, "w"), size(sizes, "l"))
+                   for name, nodes, kind, sizes in instances
+                   if kind == model_name and len(nodes) == 4 and nodes[1] == gate and {nodes[0], nodes[2]} == ends]
+        if not fingers:
+            raise MeasureError(f"found no {role} switch in the switch network")
+        if len({length for *_, length in fingers}) != 1:
+            raise MeasureError(f"the fingers of the {role} switch differ in length")
+        switches[role] = fingers
+    return area, switches
+
+
+def switch_width(fingers):
+    return sum(width for _, _, width, _ in fingers)
+
+
+def passive_probe_lines(switches):
+    """Gate capacitance of each switch, summed over its fingers: S_az and S_pre closed in
+    the auto-zero copy x1, S_sh in the amplify copy x2."""
+    lines = []
+    for role, instance in (("az", "x1"), ("pre", "x1"), ("sh", "x2")):
+        probes = [f"@n.{instance}.{name}.n{kind}[cgg]" for name, kind, _, _ in switches[role]]
+        lines += [f"let cgg_{role} = {' + '.join(probes)}",
+                  f'echo "cgg_{role} = $&cgg_{role}" >> passives.txt']
+    return lines
 
 
 def operating_point_lines(devices, instance="xamp.xota"):
@@ -385,19 +423,20 @@ def evaluate(run, mismatch):
                      for d, v, r in zip(delta, transfer, residual)]
 
     # offset
-    netlist = subcircuit(run.netlist, "swnet")
+    baseline_area, switches = swnet_parts(run.netlist)
     devices = offset_devices(run.netlist)
     points = measure.read_figures(os.path.join(run.folder, "loads_devices.txt"))
     sigma_vos = keep("ota_sigma_vos", ota_sigma_vos(devices, points, mismatch) * 1e3, "mV",
                      "loads, gm and ids of the OTA pair, sinks and sources with the kit's coefficients") * 1e-3
-    _, _, _, baseline_sizes = device(netlist, "XCB_P")
-    baseline_sigma = mismatch["mim"] / math.sqrt(size(baseline_sizes, "w") * size(baseline_sizes, "l"))
-    keep("baseline_sigma", baseline_sigma * 100, "%", "kit MIM mismatch over the area of XCB_P")
+    # the units draw apart, so the baseline's sigma is that of their whole area
+    baseline_sigma = mismatch["mim"] / math.sqrt(baseline_area)
+    keep("baseline_sigma", baseline_sigma * 100, "%", "kit MIM mismatch over the area of the P-side C_b")
     charges = []
-    for name, share, gate in (("XAZ_P", 0.5, "cgg_az"), ("XPRE_P", 0.5, "cgg_pre"), ("XSH_P", 1.0, "cgg_sh")):
-        _, _, kind, sizes = device(netlist, name)
-        threshold = pelgrom(mismatch[kind[-4:], "delvto"], size(sizes, "w"), size(sizes, "l"))
-        charges.append(share * passives[gate] * threshold)
+    for role, share in (("az", 0.5), ("pre", 0.5), ("sh", 1.0)):
+        fingers = switches[role]
+        kind, length = fingers[0][1], fingers[0][3]
+        threshold = pelgrom(mismatch[kind[-4:], "delvto"], switch_width(fingers), length)
+        charges.append(share * passives["cgg_" + role] * threshold)
     offset_terms = {
         "ota": model.ota_offset_term(channel, sigma_vos),
         "baseline": model.baseline_mismatch_term(channel, baseline_sigma),
@@ -485,7 +524,7 @@ def evaluate(run, mismatch):
 
 
 def run_blocks(run):
-    simulate(run, "passives")
+    simulate(run, "passives", passive_probe_lines(swnet_parts(run.netlist)[1]))
     simulate(run, "amplifier")
     simulate(run, "supply")
     stale = os.path.join(run.folder, "loads_devices.txt")

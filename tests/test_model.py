@@ -165,6 +165,48 @@ def test_offset_devices_by_their_nets():
     assert roles == {"x1": "pair_xp", "x2": "pair_xn", "x3": "sink", "x4": "sink", "x5": "source"}
 
 
+def test_swnet_parts_of_the_schematic():
+    area, switches = model_bench.swnet_parts(os.path.join(CASES, "model_cells.spice"))
+    assert area == pytest.approx(100e-12)
+    assert model_bench.switch_width(switches["az"]) == pytest.approx(2e-6)
+    assert [name for name, *_ in switches["pre"]] == ["xpre_p"]
+    assert [name for name, *_ in switches["sh"]] == ["xsh_p"]
+
+
+def test_swnet_parts_of_an_extraction():
+    area, switches = model_bench.swnet_parts(os.path.join(CASES, "model_swnet_extracted.spice"))
+    # two units from XP to BP; the feedback and the N-side units are not the baseline
+    assert area == pytest.approx(2 * 2.53e-6 * 2.53e-6)
+    assert sorted(name for name, *_ in switches["az"]) == ["x1", "x3"]
+    assert model_bench.switch_width(switches["az"]) == pytest.approx(2e-6)
+    assert switches["pre"] == [("x4", "sg13_lv_pmos", pytest.approx(0.5e-6), pytest.approx(0.13e-6))]
+    assert [name for name, *_ in switches["sh"]] == ["x5"]
+
+
+def test_swnet_probe_lines_sum_the_fingers():
+    _, switches = model_bench.swnet_parts(os.path.join(CASES, "model_swnet_extracted.spice"))
+    lines = model_bench.passive_probe_lines(switches)
+    assert "let cgg_az = @n.x1.x1.nsg13_lv_nmos[cgg] + @n.x1.x3.nsg13_lv_nmos[cgg]" in lines
+    assert "let cgg_pre = @n.x1.x4.nsg13_lv_pmos[cgg]" in lines
+    assert "let cgg_sh = @n.x2.x5.nsg13_lv_nmos[cgg]" in lines
+
+
+def test_swnet_without_baseline_or_switch_fails(tmp_path):
+    text = open(os.path.join(CASES, "model_swnet_extracted.spice")).read()
+    no_baseline = tmp_path / "no_baseline.spice"
+    no_baseline.write_text(text.replace("XP bp cap_cmim", "XP fp cap_cmim"))
+    with pytest.raises(MeasureError, match="baseline"):
+        model_bench.swnet_parts(str(no_baseline))
+    no_sample = tmp_path / "no_sample.spice"
+    no_sample.write_text(text.replace("XP P2 ELS", "XP P2B ELS"))
+    with pytest.raises(MeasureError, match="sh switch"):
+        model_bench.swnet_parts(str(no_sample))
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("w=0.5u l=0.13u\nX5", "w=wide l=0.13u\nX5"))
+    with pytest.raises(MeasureError):
+        model_bench.swnet_parts(str(garbled))
+
+
 def test_ota_sigma_vos_known_answer():
     devices = model_bench.offset_devices(os.path.join(CASES, "model_cells.spice"))
     points = {"gm_x1": 100e-6, "id_x1": 10e-6, "gm_x2": 100e-6, "id_x2": -10e-6,

@@ -54,12 +54,7 @@ echo "* capacitances in F" > passives.txt
 
 * gate capacitance of the closed switches on the summing nodes and electrodes
 op
-let cgg_az = @n.x1.xaz_p.nsg13_lv_nmos[cgg]
-let cgg_pre = @n.x1.xpre_p.nsg13_lv_pmos[cgg]
-let cgg_sh = @n.x2.xsh_p.nsg13_lv_nmos[cgg]
-echo "cgg_az = $&cgg_az" >> passives.txt
-echo "cgg_pre = $&cgg_pre" >> passives.txt
-echo "cgg_sh = $&cgg_sh" >> passives.txt
+* (device operating points)
 
 * electrodes, both, from VPRE
 alter vpre1 acmag=1

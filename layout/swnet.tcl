@@ -428,9 +428,8 @@ for {set r 0} {$r < $rows} {incr r} {
 
 # Side lanes of the bottom plates: Metal3 beside the array, Metal4 below it
 set plate_offset [expr {round(($unit_l / 2.0 + 0.3) / 0.01) * 0.01}]
-set lane_inner [expr {$spine_x - $pitch_x / 2.0 - 0.6}]
+set lane_inner [expr {$spine_x - $unit_w / 2.0 - 1.8}]
 set plate_join [expr {$array_bottom - 1.0}]
-set plate_top $array_bottom
 
 # Core rows: TopMetal1 strip on the top plates, Metal4 lines under the plate
 # margins (B below, F above), Via4 from each plate to its line. P rows leave to
@@ -478,7 +477,7 @@ foreach side {P N} {
 }
 
 # Left lanes (P side) and their mirrors, outermost last
-set outer [expr {[lindex [group_x $top_placed pmos] 0] - 3.0}]
+set outer [expr {min([lindex [group_x $top_placed pmos] 0] - 3.0, $lane_inner - 2.0)}]
 set lane_pitch 1.2
 set lane_nets {ON VSSA P1 P2 P1DB VDDA}
 proc lane_x {net side} {

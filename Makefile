@@ -111,11 +111,12 @@ BENCH_NAMES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"$$/\1/p;}' $
 CORNER_NAMES := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$$/\1/p;}' signoff/chemcap.limits.toml)
 CORNER ?= tt
 
-sim: rtl layout-built
+sim: rtl
 	@test -n "$(BENCH)" || { echo "make: say which bench, e.g. make sim BENCH=steps (benches: $(BENCH_NAMES))" >&2; exit 1; }
 	@case " $(BENCH_NAMES) " in *" $(BENCH) "*) ;; *) echo "make: unknown bench '$(BENCH)' (benches: $(BENCH_NAMES))" >&2; exit 1 ;; esac
 	@case " $(CORNER_NAMES) " in *" $(CORNER) "*) ;; *) echo "make: unknown corner '$(CORNER)' (corners: $(CORNER_NAMES))" >&2; exit 1 ;; esac
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
+	@$(MAKE) --no-print-directory -s layout-built
 	@echo "signoff sim $(CONFIG) $(BENCH) --corner $(CORNER): a channel bench takes 2 to 6 minutes and prints its figures at the end"
 	@signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 	@for log in $(BUILD)/signoff/chemcap.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)*/post.log; do \

@@ -201,52 +201,49 @@ def offset_devices(netlist):
     return roles
 
 
-# Switches of the switch network on the P side, by their nets, so that the schematic and
-# the extraction are read alike: kind, gate, the two ends, the copy of passives.sp in
-# which the switch is closed, and the share of its channel charge on the summing node.
-SWITCHES = {
-    "az": ("nmos", "p1", {"xp", "on"}, "x1", 0.5),
-    "pre": ("pmos", "p1db", {"els", "vpre"}, "x1", 0.5),
-    "sh": ("nmos", "p2", {"els", "xp"}, "x2", 1.0),
+# Switch network parts of the offset model, by their nets, so that an extracted
+# layout (devices renumbered, fingers and capacitor units apart) reads as the schematic
+SWITCH_ROLES = {
+    "az": ("sg13_lv_nmos", "p1", {"xp", "on"}),
+    "pre": ("sg13_lv_pmos", "p1db", {"els", "vpre"}),
+    "sh": ("sg13_lv_nmos", "p2", {"els", "xp"}),
 }
 
 
-def switch_devices(netlist):
-    """Each P-side switch's devices in swnet, (name, width, length), by its nets."""
-    found = {role: [] for role in SWITCHES}
-    for name, nodes, kind, sizes in subcircuit(netlist, "swnet"):
-        if len(nodes) != 4:
-            continue
-        for role, (switch_kind, gate, ends, _, _) in SWITCHES.items():
-            if kind == "sg13_lv_" + switch_kind and nodes[1] == gate and {nodes[0], nodes[2]} == ends:
-                found[role].append((name.lower(), size(sizes, "w"), size(sizes, "l")))
-    missing = [role for role, devices in found.items() if not devices]
-    if missing:
-        raise MeasureError(f"swnet has no {', '.join(missing)} switch on the P side")
-    return found
-
-
-def gate_capacitance_lines(switches):
-    """Lines for passives.sp that write each switch's gate capacitance, summed over its devices."""
-    lines = []
-    for role, devices in switches.items():
-        kind, _, _, copy, _ = SWITCHES[role]
-        lines.append(f"let cgg_{role} = 0")
-        for name, _, _ in devices:
-            lines.append(f"let cgg_{role} = cgg_{role} + @n.{copy}.{name}.nsg13_lv_{kind}[cgg]")
-        lines.append(f'echo "cgg_{role} = $&cgg_{role}" >> passives.txt')
-    return lines
-
-
-def baseline_area(netlist):
-    """Area of the P-side baseline capacitor, every unit between XP and BP, m2."""
-    area = 0.0
-    for _, nodes, kind, sizes in subcircuit(netlist, "swnet"):
-        if kind == "cap_cmim" and set(nodes[:2]) == {"xp", "bp"}:
-            area += size(sizes, "w") * size(sizes, "l")
+def swnet_parts(netlist):
+    """The area of the P-side baseline capacitor (every cap_cmim from XP to BP), and
+    for each P-side switch of SWITCH_ROLES its fingers as (name, kind, w, l)."""
+    instances = subcircuit(netlist, "swnet")
+    area = sum(size(sizes, "w") * size(sizes, "l") for _, nodes, kind, sizes in instances
+               if kind == "cap_cmim" and nodes[:2] == ["xp", "bp"])
     if not area > 0:
-        raise MeasureError("swnet has no baseline capacitor between XP and BP")
-    return area
+        raise MeasureError("found no baseline capacitor from XP to BP in the switch network")
+    switches = {}
+    for role, (model_name, gate, ends) in SWITCH_ROLES.items():
+        fingers = [(name.lower(), kind, size(sizes, "w"), size(sizes, "l"))
+                   for name, nodes, kind, sizes in instances
+                   if kind == model_name and len(nodes) == 4 and nodes[1] == gate and {nodes[0], nodes[2]} == ends]
+        if not fingers:
+            raise MeasureError(f"found no {role} switch in the switch network")
+        if len({length for *_, length in fingers}) != 1:
+            raise MeasureError(f"the fingers of the {role} switch differ in length")
+        switches[role] = fingers
+    return area, switches
+
+
+def switch_width(fingers):
+    return sum(width for _, _, width, _ in fingers)
+
+
+def passive_probe_lines(switches):
+    """Gate capacitance of each switch, summed over its fingers: S_az and S_pre closed in
+    the auto-zero copy x1, S_sh in the amplify copy x2."""
+    lines = []
+    for role, instance in (("az", "x1"), ("pre", "x1"), ("sh", "x2")):
+        probes = [f"@n.{instance}.{name}.n{kind}[cgg]" for name, kind, _, _ in switches[role]]
+        lines += [f"let cgg_{role} = {' + '.join(probes)}",
+                  f'echo "cgg_{role} = $&cgg_{role}" >> passives.txt']
+    return lines
 
 
 def operating_point_lines(devices, instance="xamp.xota"):
@@ -426,17 +423,19 @@ def evaluate(run, mismatch):
                      for d, v, r in zip(delta, transfer, residual)]
 
     # offset
+    baseline_area, switches = swnet_parts(run.netlist)
     devices = offset_devices(run.netlist)
     points = measure.read_figures(os.path.join(run.folder, "loads_devices.txt"))
     sigma_vos = keep("ota_sigma_vos", ota_sigma_vos(devices, points, mismatch) * 1e3, "mV",
                      "loads, gm and ids of the OTA pair, sinks and sources with the kit's coefficients") * 1e-3
-    baseline_sigma = mismatch["mim"] / math.sqrt(baseline_area(run.netlist))
+    # the units draw apart, so the baseline's sigma is that of their whole area
+    baseline_sigma = mismatch["mim"] / math.sqrt(baseline_area)
     keep("baseline_sigma", baseline_sigma * 100, "%", "kit MIM mismatch over the area of the P-side C_b")
     charges = []
-    for role, switch in switch_devices(run.netlist).items():
-        kind, _, _, _, share = SWITCHES[role]
-        width = sum(width for _, width, _ in switch)
-        threshold = pelgrom(mismatch[kind, "delvto"], width, switch[0][2])
+    for role, share in (("az", 0.5), ("pre", 0.5), ("sh", 1.0)):
+        fingers = switches[role]
+        kind, length = fingers[0][1], fingers[0][3]
+        threshold = pelgrom(mismatch[kind[-4:], "delvto"], switch_width(fingers), length)
         charges.append(share * passives["cgg_" + role] * threshold)
     offset_terms = {
         "ota": model.ota_offset_term(channel, sigma_vos),
@@ -525,7 +524,7 @@ def evaluate(run, mismatch):
 
 
 def run_blocks(run):
-    simulate(run, "passives", gate_capacitance_lines(switch_devices(run.netlist)))
+    simulate(run, "passives", passive_probe_lines(swnet_parts(run.netlist)[1]))
     simulate(run, "amplifier")
     simulate(run, "supply")
     stale = os.path.join(run.folder, "loads_devices.txt")

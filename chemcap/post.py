@@ -171,18 +171,25 @@ def psrr(folder, frequency=1e6):
     return {"psrr_db": measure.rejection_db(ripple["amplitude"], output["amplitude"])}
 
 
+# configurations of the stability deck: auto-zero, amplify with the T&H tracking, and
+# amplify with the T&H holding (the cycles of phase 2 after the sample edge)
+LOOP_CONFIGURATIONS = ("phi1", "phi2", "phi2_hold")
+
+
 def stability(folder):
     margins = {}
-    for name in ("phi1", "phi2", "cm_phi1", "cm_phi2"):
-        data = load(folder, f"loop_{name}.dat")
-        margin, crossing = measure.phase_margin(measure.column(data, "frequency"),
-                                                measure.column(data, "loop_re"),
-                                                measure.column(data, "loop_im"))
-        print(f"{name}: phase margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
-        margins[name] = margin
+    for loop in ("", "cm_"):
+        for configuration in LOOP_CONFIGURATIONS:
+            name = loop + configuration
+            data = load(folder, f"loop_{name}.dat")
+            margin, crossing = measure.phase_margin(measure.column(data, "frequency"),
+                                                    measure.column(data, "loop_re"),
+                                                    measure.column(data, "loop_im"))
+            print(f"{name}: phase margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
+            margins[name] = margin
     return {
-        "pm_dm_deg": measure.worst([margins["phi1"], margins["phi2"]]),
-        "pm_cm_deg": measure.worst([margins["cm_phi1"], margins["cm_phi2"]]),
+        "pm_dm_deg": measure.worst([margins[name] for name in LOOP_CONFIGURATIONS]),
+        "pm_cm_deg": measure.worst([margins["cm_" + name] for name in LOOP_CONFIGURATIONS]),
     }
 
 

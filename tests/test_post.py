@@ -151,23 +151,45 @@ def write_loop(path, dc_gain, pole1, pole2):
     write_columns(path, {"frequency": frequency, "loop_re": loop.real, "loop_im": loop.imag})
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_stability_takes_worst_of_each_loop(tmp_path, order):
-    poles = [3e7, 1e7]
-    if order:
-        poles.reverse()
-    write_loop(tmp_path / "loop_phi1.dat", 1000, 1e4, poles[0])
-    write_loop(tmp_path / "loop_phi2.dat", 1000, 1e4, poles[1])
-    write_loop(tmp_path / "loop_cm_phi1.dat", 100, 1e5, poles[1])
-    write_loop(tmp_path / "loop_cm_phi2.dat", 100, 1e5, poles[0])
+# second poles of three loops; the 10 MHz one sets the worst margin
+STABILITY_POLES = [3e7, 2e7, 1e7]
+
+
+@pytest.mark.parametrize("worst", [0, 1, 2])
+def test_stability_takes_worst_of_each_loop(tmp_path, worst):
+    poles = list(STABILITY_POLES)
+    poles[worst], poles[2] = poles[2], poles[worst]
+    cm_poles = list(reversed(poles))
+    for name, dm_pole, cm_pole in zip(post.LOOP_CONFIGURATIONS, poles, cm_poles):
+        write_loop(tmp_path / f"loop_{name}.dat", 1000, 1e4, dm_pole)
+        write_loop(tmp_path / f"loop_cm_{name}.dat", 100, 1e5, cm_pole)
     figures = post.stability(str(tmp_path))
     assert figures["pm_dm_deg"] == pytest.approx(51.8, abs=0.5)
     # the common-mode loops cross near 7.86 MHz with their first pole at 100 kHz
     assert figures["pm_cm_deg"] == pytest.approx(52.5, abs=0.5)
 
 
+def test_stability_reads_the_held_configuration(tmp_path):
+    for name in post.LOOP_CONFIGURATIONS:
+        write_loop(tmp_path / f"loop_{name}.dat", 1000, 1e4, 3e7)
+        write_loop(tmp_path / f"loop_cm_{name}.dat", 100, 1e5, 3e7)
+    write_loop(tmp_path / "loop_cm_phi2_hold.dat", 100, 1e5, 1e7)
+    figures = post.stability(str(tmp_path))
+    assert figures["pm_cm_deg"] == pytest.approx(52.5, abs=0.5)
+    assert figures["pm_dm_deg"] > 70
+
+
 def test_stability_missing_loop_fails(tmp_path):
     write_loop(tmp_path / "loop_phi1.dat", 1000, 1e4, 1e7)
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.stability(str(tmp_path))
+
+
+def test_stability_missing_held_loop_fails(tmp_path):
+    for name in post.LOOP_CONFIGURATIONS:
+        write_loop(tmp_path / f"loop_{name}.dat", 1000, 1e4, 3e7)
+        write_loop(tmp_path / f"loop_cm_{name}.dat", 100, 1e5, 3e7)
+    (tmp_path / "loop_cm_phi2_hold.dat").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
         post.stability(str(tmp_path))
 

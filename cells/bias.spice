@@ -48,20 +48,24 @@ XMN5 PC NB VSSA VSSA sg13_lv_nmos w=8u l=2u ng=2
 * gate lands where the OTA needs its CMFB-controlled sinks.
 XMP6 R6P VBP VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2
 * OTA cascode density
-XMP6C VCMB VBPC R6P VDDA sg13_lv_pmos w=5u l=0.5u
+XMP6C VCMB VBPC R6P VDDA sg13_lv_pmos w=8u l=0.8u
 XMN6C VCMB VBNC R6N VSSA sg13_lv_nmos w=6.4u l=0.8u
-* sink fingers as in the OTA, 0.75u/2u
-XMN6 R6N VCMB VSSA VSSA sg13_lv_nmos w=1.5u l=2u ng=2
+* sink fingers as in the OTA, 1.5u/2u
+XMN6 R6N VCMB VSSA VSSA sg13_lv_nmos w=4.5u l=3u ng=2
 * Regulated cascode as in the OTA, so the replica sink sees the OTA folding-node voltage.
 * Its output is the NMOS cascode gate level, brought out as VBNC.
-XMB6 VBNC R6N VSSA VSSA sg13_lv_nmos w=1.5u l=1u
-XMBL6 VBNC VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+XMB6 VBNC L6 VSSA VSSA sg13_lv_nmos w=0.42u l=2.05u
+* The level-shift diode at the OTA's current density, from a sixteenth of a source
+* finger, so that the replica sink carries the OTA's share of extra current (1 in 32).
+XMD6 L6 L6 R6N VSSA sg13_lv_nmos w=0.5u l=6u
+XMFL6 L6 VBP VDDA VDDA sg13_lv_pmos w=1u l=16u
+XMBL6 VBNC VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
 
 * VBN: one-finger sink replica
 XMP4 R4P VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
-XMP4C VBN VBPC R4P VDDA sg13_lv_pmos w=3u l=0.5u
+XMP4C VBN VBPC R4P VDDA sg13_lv_pmos w=4.8u l=0.8u
 XMN4C VBN VBNC R4N VSSA sg13_lv_nmos w=3.2u l=0.8u
-XMN4 R4N VBN VSSA VSSA sg13_lv_nmos w=0.75u l=2u
+XMN4 R4N VBN VSSA VSSA sg13_lv_nmos w=2.25u l=3u
 
 * supply decoupling
 * VBP and VBPC must follow VDDA at 1 MHz, or the tail and PMOS source currents carry the

@@ -20,33 +20,46 @@ XM2 FP XN TS TS sg13_lv_pmos w=48u l=0.5u ng=8
 * 10 source fingers each, about 14 uA
 XML1 PN VBP VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10
 XML2 PP VBP VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10
-* wide, so the cascode saturates with 0.12 V
-XMC1 ON VBPC PN VDDA sg13_lv_pmos w=30u l=0.5u ng=6
-XMC2 OP VBPC PP VDDA sg13_lv_pmos w=30u l=0.5u ng=6
+* wide, so the cascode saturates with 0.12 V; L = 0.8 um for about 1 dB more A0 at
+* fast_hot with VDDA at 1.08 V
+XMC1 ON VBPC PN VDDA sg13_lv_pmos w=48u l=0.8u ng=6
+XMC2 OP VBPC PP VDDA sg13_lv_pmos w=48u l=0.8u ng=6
 
 * NMOS cascodes, regulated
 * The sg13_lv NMOS has an intrinsic gain near 20 and the sinks have a low Vds, so a plain
 * cascode gives only about 60 dB. A one-transistor booster per side holds the folding node.
 XMK1 ON GN FN VSSA sg13_lv_nmos w=32u l=0.8u ng=8
 XMK2 OP GP FP VSSA sg13_lv_nmos w=32u l=0.8u ng=8
-* Narrow, so its gate sets the folding node near 0.29 V at tt (0.34 V slow_cold,
-* 0.24 V fast_hot). Wider, the sinks left saturation at fast_hot and A0 fell to 67 dB at 1.08 V.
-XMB1 GN FN VSSA VSSA sg13_lv_nmos w=1.5u l=1u
-XMB2 GP FP VSSA VSSA sg13_lv_nmos w=1.5u l=1u
+* In auto-zero the outputs sit at VICM (0.35 V), so the folding node must stay near
+* 0.18 V at every corner: below 0.2 V for the cascode, above the sinks' Vdsat. A booster
+* gate straight on the folding node would set it at one NMOS Vgs, 0.34 V at slow_cold
+* and 0.24 V at fast_hot. The booster therefore sees the folding node through an NMOS
+* diode (XMD) carrying one source finger, and the folding node sits at the difference of
+* two NMOS Vgs, in which the threshold cancels.
+XMB1 GN LFN VSSA VSSA sg13_lv_nmos w=0.42u l=2.05u
+XMB2 GP LFP VSSA VSSA sg13_lv_nmos w=0.42u l=2.05u
+* weak inversion; L = 6 um keeps the folding node within 12 mV over the corners
+XMD1 LFN LFN FN VSSA sg13_lv_nmos w=8u l=6u
+XMD2 LFP LFP FP VSSA sg13_lv_nmos w=8u l=6u
 * one source finger
-XMBL1 GN VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
-XMBL2 GP VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+XMFL1 LFN VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+XMFL2 LFP VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+* one source finger, long for the booster gain
+XMBL1 GN VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
+XMBL2 GP VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
 
 * sinks, a quarter fixed and three quarters under CMFB
-* long L in strong inversion for offset, 32 fingers of 0.75u/2u per side to match the bias replicas
-XMS1 FN VBN VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS2 FN CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS3 FN CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS4 FN CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS5 FP VBN VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS6 FP CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS7 FP CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
-XMS8 FP CMG VSSA VSSA sg13_lv_nmos w=6u l=2u ng=8
+* long L in strong inversion for offset, 32 fingers of 1.5u/2u per side to match the bias
+* replicas. 1.5 um fingers bring the Vdsat at fast_hot to 0.19 V, so that the sinks and
+* the cascode both fit under the 0.35 V outputs of the auto-zero phase.
+XMS1 FN VBN VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
+XMS2 FN CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
+XMS3 FN CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
+XMS4 FN CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
+XMS5 FP VBN VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
+XMS6 FP CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
+XMS7 FP CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
+XMS8 FP CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
 
 * power-down clamps on the folding nodes
 * In power-down every OTA current is off, so the folding nodes would float on leakage;
@@ -83,10 +96,12 @@ XRA4 CAN RA VCMB VSSA sg13_lv_nmos w=0.3u l=0.13u
 * output side swings 0.47 to 0.73 V: transmission gates
 XCB1 CBP BOP cap_cmim w=16.33u l=16.33u
 XCB2 CBN BON cap_cmim w=16.33u l=16.33u
-XSB1 BOP SB OP VSSA sg13_lv_nmos w=0.3u l=0.13u
-XSB2 BOP SBB OP VDDA sg13_lv_pmos w=0.6u l=0.13u
-XSB3 BON SB ON VSSA sg13_lv_nmos w=0.3u l=0.13u
-XSB4 BON SBB ON VDDA sg13_lv_pmos w=0.6u l=0.13u
+* Wide for the CM loop while the T&H holds, when these gates and the 1 pF loads are all
+* the outputs see. At 0.3/0.6 um their resistance left 35 deg of CM margin at slow_cold.
+XSB1 BOP SB OP VSSA sg13_lv_nmos w=1.2u l=0.13u
+XSB2 BOP SBB OP VDDA sg13_lv_pmos w=2.4u l=0.13u
+XSB3 BON SB ON VSSA sg13_lv_nmos w=1.2u l=0.13u
+XSB4 BON SBB ON VDDA sg13_lv_pmos w=2.4u l=0.13u
 XSB5 CBP SB CMC VSSA sg13_lv_nmos w=2u l=0.13u
 XSB6 CBN SB CMC VSSA sg13_lv_nmos w=2u l=0.13u
 XRB1 BOP RB VOCM VSSA sg13_lv_nmos w=0.3u l=0.13u

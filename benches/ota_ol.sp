@@ -81,6 +81,19 @@ XRCMB2 cmb2 cmsb 0 rppd w=0.5u l=100u b=0
 VCMSHB cmtb cmsb 0
 LCMB3 cmtb vcmfb 1G
 
+* Cascode margin in copy B. Device parameters inside an extracted OTA are renumbered, so
+* a replica of one XMK finger pattern (4u/0.8u, 8 fingers) sits outside it with the
+* terminal voltages of XMK1 and XMK2 copied onto it. It then carries their current and its
+* vdss is theirs. The copies draw nothing from the OTA.
+EKG1 kg1 0 xob.gn 0 1
+EKS1 ks1 0 xob.fn 0 1
+EKD1 kd1 0 onb 0 1
+XMKR1 kd1 kg1 ks1 0 sg13_lv_nmos w=32u l=0.8u ng=8
+EKG2 kg2 0 xob.gp 0 1
+EKS2 ks2 0 xob.fp 0 1
+EKD2 kd2 0 opb 0 1
+XMKR2 kd2 kg2 ks2 0 sg13_lv_nmos w=32u l=0.8u ng=8
+
 .control
 set num_threads=1
 save all
@@ -102,6 +115,12 @@ echo "i_bias_ua = $&i_bias"
 echo "offset_mv = $&offset"
 echo "vos_cm_mv = $&vos_cm"
 echo "vos_cm_phi2_mv = $&vos_cm2"
+let margin1 = (v(onb) - v(xob.fn) - @n.xmkr1.nsg13_lv_nmos[vdss])*1e3
+let margin2 = (v(opb) - v(xob.fp) - @n.xmkr2.nsg13_lv_nmos[vdss])*1e3
+let cascode_margin = (margin1 + margin2)/2 - abs(margin1 - margin2)/2
+let cascode_current = @n.xmkr1.nsg13_lv_nmos[ids]*1e6
+echo "cascode_current_ua = $&cascode_current"
+echo "cascode_margin_mv = $&cascode_margin"
 
 * open loop, amplify-phase load
 ac dec 20 1 1e9
@@ -119,6 +138,8 @@ let tloop_db = vdb(tloop)
 let tloop_ph = 180 + cph(tloop)*180/pi
 meas ac f_ug when tloop_db=0 fall=1
 meas ac pm_ol_deg find tloop_ph at=f_ug
+meas ac az_gain_db find tloop_db at=10
+echo "az_gain_db = $&az_gain_db"
 let f_ug_mhz = f_ug/1e6
 echo "f_ug_mhz = $&f_ug_mhz"
 echo "pm_ol_deg = $&pm_ol_deg"

@@ -50,7 +50,7 @@ XMP6 R6P VBP VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2
 * OTA cascode density
 XMP6C VCMB VBPC R6P VDDA sg13_lv_pmos w=8u l=0.8u
 XMN6C VCMB VBNC R6N VSSA sg13_lv_nmos w=6.4u l=0.8u
-* sink fingers as in the OTA, 1.5u/2u
+* sink fingers as in the OTA, 2.25u/3u
 XMN6 R6N VCMB VSSA VSSA sg13_lv_nmos w=4.5u l=3u ng=2
 * Regulated cascode as in the OTA, so the replica sink sees the OTA folding-node voltage.
 * Its output is the NMOS cascode gate level, brought out as VBNC.

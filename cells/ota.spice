@@ -38,7 +38,7 @@ XMK2 OP GP FP VSSA sg13_lv_nmos w=32u l=0.8u ng=8
 * two NMOS Vgs, in which the threshold cancels.
 XMB1 GN LFN VSSA VSSA sg13_lv_nmos w=0.42u l=2.05u
 XMB2 GP LFP VSSA VSSA sg13_lv_nmos w=0.42u l=2.05u
-* weak inversion; L = 6 um keeps the folding node within 12 mV over the corners
+* weak inversion; L = 6 um keeps the folding node within 20 mV over the corners
 XMD1 LFN LFN FN VSSA sg13_lv_nmos w=8u l=6u
 XMD2 LFP LFP FP VSSA sg13_lv_nmos w=8u l=6u
 * one source finger
@@ -49,9 +49,9 @@ XMBL1 GN VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
 XMBL2 GP VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
 
 * sinks, a quarter fixed and three quarters under CMFB
-* long L in strong inversion for offset, 32 fingers of 1.5u/2u per side to match the bias
-* replicas. 1.5 um fingers bring the Vdsat at fast_hot to 0.19 V, so that the sinks and
-* the cascode both fit under the 0.35 V outputs of the auto-zero phase.
+* long L in strong inversion for offset, 32 fingers of 2.25u/3u per side to match the bias
+* replicas. At W/L = 0.75 the Vdsat at fast_hot is 0.19 V, so that the sinks and the
+* cascode both fit under the 0.35 V outputs of the auto-zero phase.
 XMS1 FN VBN VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
 XMS2 FN CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
 XMS3 FN CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8

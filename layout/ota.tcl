@@ -789,7 +789,10 @@ foreach key {ch0:l:VBP ch3:l:VBP} {
 }
 
 # Fill blockage over the rows and capacitors, so that the chip's fill
-# lands on neither side of a matched pair
+# lands on neither side of a matched pair. Magic's fillblock (GDS 160/0) is
+# what the kit's fill generator keeps every fill layer away from. The kit's
+# NoFill layers (x/23) come only from Magic's obstruction types, which Magic
+# reads back as metal and so break the extraction.
 rect fillblock [expr {-$core_half}] $bottom_edge $core_half $top_edge
 
 # Pins, in the order of the subcircuit, each at the end of its lane on the

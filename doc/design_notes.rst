@@ -685,17 +685,15 @@ gave 70.20 dB. The steps bench at slow_cold and fast_hot (schematic of the
 other blocks, extracted OTA) moved by less than 0.2% in gain and 0.005 fF in
 fit error.
 
-The higher folding node costs the NMOS cascode some of its margin at
-slow_cold, and the differential loop of the auto-zero phase shows it as a
-phase lead of about 6 deg between 1 and 10 MHz and 3 dB less loop gain at
-1.4 MHz, where the cascode's output resistance starts to fall. The phase
-margin there reads 92.1 deg in place of 81.1 deg (stability bench at
-slow_cold, extracted OTA, from ``make crossings``). With the schematic the
-margin follows the folding node: 83.4 deg with XMB at 3 um, 88.7 deg with
-3 um and twice the booster current, 93.9 deg with 1.5 um and 98.0 deg with
-3 um and three times the current. The readings of the steps bench at
-slow_cold moved by 0.02% in gain and 0.0002 fF in fit error, so the slower
-part of the response still settles well within the amplify phase.
+The higher folding node cost more than the note first said. In the auto-zero
+phase the outputs sit at VICM (0.35 V), and at slow_cold the folding node at
+0.34 V left the NMOS cascode in triode there: Vds 17 mV against a Vdsat of
+117 mV. The auto-zero loop gain at 10 Hz fell to 49.8 dB (66.5 dB at tt,
+69.5 dB at fast_hot, against 76.5 dB in amplify). The phase lead of about
+6 deg and the margin of 92.1 deg that the stability bench showed at
+slow_cold were this loss of gain, not a gain in phase, and the readings of
+the steps bench hid it because the amplify phase was not touched. The note
+"Auto-zero gain of the OTA" below has the fix.
 
 Model bench
 -----------
@@ -734,3 +732,180 @@ and refuses the run unless it comes out at +10 fF.
 The block runs first lived in one deck with four copies of the OTA, and took 84 s
 at tt, because every AC point solved all four extracted OTAs. Split into
 amplifier.sp, supply.sp and loads.sp they take 3, 4 and 10 s.
+
+Review of the signed-off channel: OTA circuit and layout
+--------------------------------------------------------
+
+A review of the signed-off channel found that the stability bench left out
+one phase of the sequence, that the OTA lost its gain in the auto-zero
+phase, and that the drawn OTA was less symmetric than its notes said. The
+figures below name their runs. "Schematic" is the OTA schematic with the
+bias schematic (``signoff sim signoff/ota.toml ota_ol --schematic``, or the
+channel with ``--schematic``), "extracted" is the drawn OTA in the channel
+or in ``signoff/ota.toml``. The sizing runs were operating-point and AC runs
+of copies of the ota_ol deck that ``signoff sim`` wrote, with the OTA and
+bias subcircuits edited.
+
+CM loop with the T&H holding
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In cycles 33 and 34 of a conversion SH is high and TRK already low, so the
+OTA amplifies with set B inserted while the T&H holds, and only the 1 pF
+loads and set B sit on its outputs. The stability bench ran the amplify
+phase with the T&H tracking only. A copy with the T&H holding gave a CM
+margin of 35.5 deg at slow_cold. The resistance of set B's output gates
+(XSB1 to XSB4, 0.3/0.6 um) put a pole near the CM crossover. The gates are
+now 1.2/2.4 um, and the stability bench runs the held configuration as a
+third copy and reports the worst of the three. Extracted OTA, the redrawn
+layout (``signoff sim signoff/chemcap.toml stability --corner
+slow_cold,tt,fast_hot``):
+
+===========  ===========  ===========  ================  ===========
+Corner       DM, worst    CM, az       CM, amplify       CM, held
+===========  ===========  ===========  ================  ===========
+slow_cold    71.8 (az)    66.4         85.2              58.9
+tt           73.4 (az)    75.1         99.3              72.3
+fast_hot     70.5 (az)    76.4         91.2              75.0
+===========  ===========  ===========  ================  ===========
+
+Margins in degrees. The held configuration sets the CM figure at every
+corner (10.8 to 12.0 MHz) and the auto-zero one the DM figure.
+
+Auto-zero gain of the OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the outputs tied to the inputs at VICM (0.35 V) the folding node must
+stay below about 0.35 - 0.11 - 0.05 = 0.19 V for the NMOS cascode to keep
+50 mV above its Vdsat at slow_cold, and above the sinks' Vdsat. The booster
+gate sat straight on the folding node, so the node was one NMOS Vgs: 0.34,
+0.29 and 0.24 V at slow_cold, tt and fast_hot. That is too high at slow_cold
+and falls the wrong way, since the sinks need most room at fast_hot, where
+their Vdsat was 0.22 V. No width of a one-transistor booster fits all three
+corners. A wider booster brings slow_cold down but puts the sinks deep in
+triode at fast_hot.
+
+The booster now sees the folding node through an NMOS diode (XMD1, XMD2,
+8/6 um in weak inversion) fed by one PMOS source finger (XMFL1, XMFL2). The
+folding node sits at the booster's Vgs less the diode's, in which the
+threshold cancels, at 0.171, 0.171 and 0.190 V (schematic). The long diode
+keeps the node flat over temperature: at 4 um it rose by 36 mV from
+slow_cold to fast_hot, at 1 um by 56 mV. The bias replica (XMB6, XMD6,
+XMFL6) follows with a sixteenth of the diode current, so that its sink
+carries the OTA's share of the extra finger.
+
+The two Vdsats still do not both fit at fast_hot: the cascode's is 0.14 V
+and the sinks' was 0.22 V. We widened the sink fingers from 0.75 to 2.25 um
+and made them 3 um long (W/L 0.75, the note on offset below), which brings
+their Vdsat at fast_hot to 0.19 V, and took the PMOS cascodes to 48/0.8 um for about 1 dB more A0. The 20 mV
+left at fast_hot is split in favour of the sinks, because A0 at fast_hot
+with VDDA at 1.08 V needs them close to saturation.
+
+Operating-point and AC runs of the ota_ol deck (schematic, sinks of
+1.5/2 um fingers unless named):
+
+==========================================  ============  ==================  =========  ===============
+Booster                                     FN (V), sc    Cascode margin,     az (dB),   A0 (dB), ff at
+                                            / tt / ff     sc / tt / ff (mV)   worst      1.08 V
+==========================================  ============  ==================  =========  ===============
+as signed off (1.5/1 um on FN)              0.34 / 0.29   -101 / -61 / -35    49.7       70.2
+                                            / 0.24
+shift 16/1 diode, 1/2 booster, 4x sinks     0.15 / 0.17   92 / 63 / 0         73.8       not run
+                                            / 0.20
+shift 16/8 diode, 0.7/2 booster             0.16 / 0.16   80 / 65 / 19        72.6       69.7
+                                            / 0.18
+shift 8/6 diode, 0.3/1.45 booster,          0.18 / 0.18   62 / 56 / 18        73.0       70.4
+48/0.8 PMOS cascode
+as built (sinks 2.25/3 um, 0.42/2.05        0.17 / 0.17   75 / 62 / 16        74.4       71.1
+booster)                                    / 0.19
+==========================================  ============  ==================  =========  ===============
+
+A slow booster costs the auto-zero loop its phase margin. With the 1.4/4 um
+booster and the 16/8 um diode, whose gates load the level-shift node, the
+margin of the ota_ol auto-zero loop fell from 83 to 66 deg at tt, and the
+stability bench's auto-zero DM margin to 62.5 deg at fast_hot. The smaller
+0.42/2.05 um booster and the 8/6 um diode give 70.5 to 73.5 deg in ota_ol
+(schematic) and 70.5 deg or more in the stability bench (extracted).
+
+The ota_ol bench now prints the auto-zero loop gain at 10 Hz and the
+cascode margin. Device parameters of the extracted OTA are renumbered, so a
+replica of XMK (32/0.8 um, 8 fingers) outside the OTA gets the gate, source
+and drain voltages of XMK1 and of XMK2 through voltage-controlled sources,
+and its PSP ``vdss`` gives the margin. It carries 9.62 uA at slow_cold in the
+schematic, as XMK1 does.
+
+Noise with a working cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the cascode out of triode in the auto-zero phase the noise row rose from
+0.185 to 0.197 fF at slow_cold (schematic, noise bench decks edited in a
+scratch folder): the auto-zero term went from 0.159 to 0.172 fF, and the
+amplify term from 0.038 to 0.041 fF. The triode cascode had kept part of the
+OTA's noise out of the frozen charge. The unity-gain frequency of the
+auto-zero loop hardly moved (24.5 to 24.8 MHz at slow_cold, ota_ol,
+extracted), and we did not split the rise further by device. Doubling the sink
+width added only 0.0013 fF, the wider set B gates and the longer PMOS cascodes
+nothing. With three times the sink width at L = 2 um the row was 0.1995 fF, so
+the sinks keep the W/L of the doubled width and gain their area from L = 3 um
+(2.25/3 um fingers). The row is 0.1958 fF at slow_cold and 0.1912 fF at
+fast_hot with the extracted OTA (``signoff sim signoff/chemcap.toml noise``,
+85 C), which leaves about 2% to the 0.2 fF row.
+
+Offset of the OTA with the level shift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new row on the OTA's own offset (ota_ol, 30 samples at tt, schematic)
+gave a 3 sigma range of -3.47 to +3.24 mV against +/-3 mV, and the design as
+signed off -3.42 to +3.05 mV. Runs with the mismatch of all but one group of
+devices turned off (``mm_ok=0``) split the 1.07 mV sigma: input pair 0.63,
+sinks 0.62, booster, diode and level-shift source 0.50 (the 0.3/1.45 um
+booster alone 0.39, the level-shift source 0.15), PMOS sources 0.26 and
+cascodes 0.003 mV. A mismatch of the booster moves one folding node, and
+near saturation the sink's current follows. The sinks went to 3 um long at
+the same W/L (2.25/3 um fingers) and the booster to 0.42/2.05 um, after
+which the range is -2.95 to +2.79 mV (sigma about 0.95 mV).
+
+Asymmetry of the first drawn OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout put 85.6 fF on FN against 105.4 fF on FP and 5.86 fF of the
+SA clock on FP. FP was the last track of the upper group in every channel,
+so it bordered the lower group, and in ch7 that group begins with SA. Guard
+tracks now open and close each channel and separate its groups. On the
+redrawn layout two more imbalances showed in the symmetry bench: GN had
+22.3 fF to VSSA against 13.4 fF on GP, because the lower group of ch4 began
+with a guard but ended on GP, and OP had 16.2 fF to CMG and 12.1 fF to VCMB.
+The CMG lane ran beside the OP lane for the height of the cell and the
+VCMB track lay next to OP's in ch8. A closing guard, CMG and VBN lanes far
+from the outputs and VSSA tracks beside OP and ON in ch8 bring the pairs
+to the figures in ``doc/ota_layout.rst``.
+
+Channel with the changed OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ``signoff sim signoff/chemcap.toml BENCH --corner C`` with the
+redrawn OTA extracted (the other blocks on their schematics), one corner or
+three samples each, against the locked rows:
+
+=====================  ===============  ===============================  =============
+Bench, corner          Row              Figure                           Limit
+=====================  ===============  ===============================  =============
+steps, tt              gain             9.79 mV/fF                       8.5 to 11.5
+steps, slow_cold       gain             9.29 mV/fF                       8.5 to 11.5
+steps, tt              function         0.281 fF (fit)                   0.5 max
+steps, slow_cold       function         0.252 fF (fit)                   0.5 max
+steps, tt              function_tt      1.07 fF                          2.0 max
+steps, tt              power            125.6 uW                         240 max
+stability, 3 corners   stability_dm     70.5 deg (fast_hot, auto-zero)   60 min
+stability, 3 corners   stability_cm     58.9 deg (slow_cold, held)       45 min
+wake, slow_cold        wakeup           4.38 us                          5 max
+wake, slow_cold        pd_current       1.16 nA                          100 max
+noise, slow_cold       noise            0.1958 fF                        0.2 max
+noise, fast_hot        noise            0.1912 fF                        0.2 max
+offset, tt, 3 samples  offset           -0.534 to +0.245 fF              +/-2.5 (3 sigma)
+psrr, fast_hot, 3      psrr             49.8 to 52.0 dB                  45 min
+=====================  ===============  ===============================  =============
+
+The noise runs at 85 C at every corner. The charge that the four times
+wider set B gates inject lands on set B's capacitors and so in the output
+common mode at each insertion. The steps, offset and wake runs above
+include it; we did not run a separate deck on the CM settling.

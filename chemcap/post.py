@@ -27,6 +27,15 @@ OFFSET_FULL_SCALE_FF = 25.0
 # later. Frozen charge that is still on the OTA input by then is read again and cancels.
 AMPLIFY_PHASE_S = 1.75e-6
 
+# electrode step, and the largest summing-node shift the gain budget allows (+/-62 mV
+# at fast_hot with a full-scale reference electrode)
+ELECTRODE_STEP_V = 0.6
+MAX_SHIFT_V = 0.1
+
+# the PSRR fit skips the settling of the held amplify phase and spans at least 4 periods
+PSRR_SETTLE_S = 2e-6
+PSRR_PERIODS = 4
+
 
 def load(folder, name):
     return measure.read_wrdata(os.path.join(folder, name))
@@ -162,27 +171,38 @@ def psrr(folder, frequency=1e6):
     window = hold & sh
     if np.count_nonzero(window) < 8:
         raise MeasureError("the amplify phase is never held")
-    # skip the first microsecond of the held amplify phase, where it still settles
-    start = time[window][0] + 1e-6
+    # The first 2 us of the amplify phase still settle after wake-up, and a fit over
+    # fewer than 4 periods of the ripple would read that tail as ripple.
+    start = time[window][0] + PSRR_SETTLE_S
     window &= time >= start
+    if time[window][-1] - start < PSRR_PERIODS / frequency:
+        raise MeasureError(f"the held amplify phase gives {(time[window][-1] - start) * 1e6:.2f} us "
+                           f"after settling, under {PSRR_PERIODS} periods of the ripple")
     ripple = measure.sine_line_fit(time[window], measure.column(data, "vdda")[window], frequency)
     output = measure.sine_line_fit(time[window], measure.column(data, "vdiff")[window], frequency)
     print(f"ripple {ripple['amplitude'] * 1e3:.3f} mV, output {output['amplitude'] * 1e6:.3f} uV")
     return {"psrr_db": measure.rejection_db(ripple["amplitude"], output["amplitude"])}
 
 
+# configurations of the stability deck: auto-zero, amplify with the T&H tracking, and
+# amplify with the T&H holding (the cycles of phase 2 after the sample edge)
+LOOP_CONFIGURATIONS = ("phi1", "phi2", "phi2_hold")
+
+
 def stability(folder):
     margins = {}
-    for name in ("phi1", "phi2", "cm_phi1", "cm_phi2"):
-        data = load(folder, f"loop_{name}.dat")
-        margin, crossing = measure.phase_margin(measure.column(data, "frequency"),
-                                                measure.column(data, "loop_re"),
-                                                measure.column(data, "loop_im"))
-        print(f"{name}: phase margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
-        margins[name] = margin
+    for loop in ("", "cm_"):
+        for configuration in LOOP_CONFIGURATIONS:
+            name = loop + configuration
+            data = load(folder, f"loop_{name}.dat")
+            margin, crossing = measure.phase_margin(measure.column(data, "frequency"),
+                                                    measure.column(data, "loop_re"),
+                                                    measure.column(data, "loop_im"))
+            print(f"{name}: phase margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz")
+            margins[name] = margin
     return {
-        "pm_dm_deg": measure.worst([margins["phi1"], margins["phi2"]]),
-        "pm_cm_deg": measure.worst([margins["cm_phi1"], margins["cm_phi2"]]),
+        "pm_dm_deg": measure.worst([margins[name] for name in LOOP_CONFIGURATIONS]),
+        "pm_cm_deg": measure.worst([margins["cm_" + name] for name in LOOP_CONFIGURATIONS]),
     }
 
 
@@ -191,9 +211,17 @@ def startup(folder):
     return {"t_start_us": measure.worst([figures["t_ramp_us"], figures["t_pd_us"]], lowest=False)}
 
 
+def signal_step(shift):
+    """Voltage that a cell sees in the amplify phase: the electrode step less the shift."""
+    if not abs(shift) < MAX_SHIFT_V:
+        raise MeasureError(f"the summing nodes shift by {shift * 1e3:.1f} mV, beyond "
+                           f"{MAX_SHIFT_V * 1e3:.0f} mV, so the switched copy did not convert")
+    return ELECTRODE_STEP_V - shift
+
+
 def noise(folder):
     figures = load_figures(folder, "noise.txt", ("temp_c", "cktc_f", "cel_f", "charge_gain_re",
-                                                 "charge_gain_im", "rppd_ohm", "rppd_density"))
+                                                 "charge_gain_im", "rppd_ohm", "rppd_density", "shift_v"))
     kelvin = figures["temp_c"] + 273.15
 
     # A silent rppd would leave the bias noise out of the estimate.
@@ -214,15 +242,19 @@ def noise(folder):
     print(f"frozen charge {q_autozero * 1e18:.1f} aC rms, as kT/C of "
           f"{q_autozero ** 2 / (2 * measure.BOLTZMANN * kelvin) * 1e15:.0f} fF a side")
 
-    # phi2: held output noise over the charge gain of the same corner
-    gain = measure.charge_gain(figures["charge_gain_re"], figures["charge_gain_im"])
+    # A cell of 1 fF delivers the electrode step less the summing-node shift of this corner.
+    step = signal_step(figures["shift_v"])
+    print(f"summing-node shift {figures['shift_v'] * 1e3:+.2f} mV, signal step {step:.4f} V")
+
+    # phi2: held output noise over the charge gain of the same corner, which the deck
+    # measures with the nominal step
+    gain = measure.charge_gain(figures["charge_gain_re"], figures["charge_gain_im"]) * step / ELECTRODE_STEP_V
     print(f"charge gain {gain * 1e-12:.3f} mV/fF")
     v_amplify = measure.integrate_density(*spectrum(folder, "noise_phi2.dat"))
 
     # electrode precharge, both sides
     q_precharge = math.sqrt(2) * measure.ktc_charge(figures["temp_c"], figures["cel_f"])
 
-    step = 0.6
     terms = {
         "precharge": q_precharge / step,
         "autozero": q_autozero / step,

@@ -238,3 +238,118 @@ run that covers it.
      - Stale text
      - Both corrected.
      - Reading of both files
+
+Review of the signed-off channel
+--------------------------------
+
+The channel and the drawn OTA were reviewed again once both signed off, from
+the sign-off run, every netlist and bench, and the drawn OTA. Each finding is
+listed with its fix and the row, bench or test that now covers it. The rows
+named here are the project's own rows in ``signoff/chemcap.toml``,
+``signoff/ota.toml``, ``signoff/swnet.toml`` and ``signoff/tnh.toml``, so they
+run in every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - stability_cm at slow_cold. In cycles 33 and 34 of every conversion SH
+       is high and TRK still low, so the OTA runs with set B inserted and
+       the T&H holding, about 1 pF on each output. The stability bench ran
+       the amplify phase with the T&H tracking only. With the amplify copy's
+       T&H held, the CM phase margin was 35.5 deg at slow_cold, 57.7 at tt
+       and 70.9 at fast_hot, against 45 deg. Set B's output transmission
+       gates (XSB1 to XSB4, 0.3/0.6 um) were the weak point.
+     - The stability bench runs a third configuration (amplify, T&H
+       holding) and both figures take the worst of all three. Set B's
+       output gates are wider (``cells/ota.spice``).
+     - ``stability`` bench (``pm_dm_deg``, ``pm_cm_deg``, rows stability_dm
+       and stability_cm) at every corner; ``tests/test_post.py``;
+       ``steps``, ``offset`` and ``psrr`` rerun in the same CI run
+   * - 2
+     - Auto-zero phase at slow_cold. With the outputs tied to the inputs at
+       VICM = 0.35 V the regulated NMOS cascodes sat in triode (VDS 17 mV
+       against a Vdsat of 117 mV), and the auto-zero loop gain at 10 Hz was
+       49.8 dB against 76.5 dB in amplify. The design notes had called this
+       a phase lead of the narrower booster.
+     - The folding node is re-levelled (``cells/ota.spice``, design notes
+       "Auto-zero gain collapse"), and the note is corrected.
+     - ``ota_ol`` bench in ``signoff/ota.toml``: rows az_gain (at least
+       70 dB) and cascode_margin (at least 40 mV at tt and slow_cold, with
+       its fast_hot row)
+   * - 3
+     - The block benches ota_ol, phasegen_tr and tnh_tr had no row, so they
+       never ran in CI, yet this review named their figures as covers. A
+       negative gap or a missing edge would have passed.
+     - Project rows on those figures.
+     - Rows phasegen_gap (every non-overlap gap at least 0.3 ns) and
+       phasegen_pd (at most 40 nA, the phase generator's share of the
+       power-down budget) in ``signoff/chemcap.toml``; the T&H gain and
+       settling rows of ``tnh_tr`` in ``signoff/tnh.toml``; ota_offset (30
+       mismatch samples, at most 3 mV at 3 sigma) and az_gain in
+       ``signoff/ota.toml``
+   * - 4
+     - The model-moving circuit fault (baseline precharge wired to VICM at
+       the channel level) left every block run unchanged, so the model's own
+       figures did not move. It was caught only because the transistors read
+       a fifth low.
+     - A block-level slip that the model's block runs see: both feedback
+       capacitors typed for 80 fF, in the schematic and the layout script,
+       aimed at a row on the model's own gain. The VICM fault stays.
+     - Row model_gain_window (the model's gain within 8.5 to 11.5 mV/fF) and
+       ``tests/faults/feedback_cap_80f.patch``
+   * - 5
+     - The noise terms were referred to the input by the nominal 0.6 V step.
+       The real signal charge is delta C times (0.6 V less the summing-node
+       shift), and at fast_hot the shift is about +28 mV, so every term read
+       about 5% low.
+     - The noise deck measures the shift at the same corner on a copy of the
+       core switched from auto-zero to amplify, and the post refers every
+       term by the step less that shift.
+     - ``noise`` bench (row noise); ``tests/test_post.py``
+   * - 6
+     - OTA layout. The folding nodes were unbalanced (85.6 fF on FN against
+       105.4 fF on FP), and the SA clock coupled 5.86 fF onto FP and nothing
+       onto FN. VDDA had a lane on the left only and VSSA on the right only.
+     - Guard tracks at the group boundaries and supply lanes on both sides
+       (``doc/ota_layout.rst``).
+     - ``symmetry`` bench in ``signoff/ota.toml``: rows fold_balance (at
+       most 2 fF) and fold_clock (at most 0.1 fF)
+   * - 7
+     - 15 of the OTA's 23 ports ended inside the cell, so the top-level
+       wires, clocks included, would have crossed the core unextracted.
+     - Every port at the cell edge, the clocks on the side away from the
+       inputs.
+     - LVS of ``signoff/ota.toml``; ``doc/ota_layout.rst`` and its picture
+   * - 8
+     - Only the input pair had dummies, the pair's well margins differed
+       left and right, and no fill blockage was drawn, so the chip's fill
+       would land in the matched areas unevenly.
+     - Dummies at the ends of every matched row, equal well margins and a
+       fill blockage over the matched areas.
+     - DRC of ``signoff/ota.toml``; the kit's density deck, run and recorded
+       in ``doc/ota_layout.rst``
+   * - 9
+     - Nothing checked the symmetry that the layout notes claimed. LVS merges
+       parallel devices and a0 cannot see parasitic capacitance.
+     - A command bench reads the capacitances of the extracted OTA.
+     - ``symmetry`` bench (``chemcap/symmetry.py``) with rows fold_balance,
+       fold_clock and input_output in ``signoff/ota.toml``;
+       ``tests/test_symmetry.py``
+   * - 10
+     - Tried as a new user would: ``make`` printed nothing, ``make tests``
+       and ``make doc`` answered "up to date", ``make sim`` listed ``ota`` as
+       a bench, and ``make sim`` before ``make layout`` or ``make datasheet``
+       before a sign-off run failed without naming the missing step. The
+       README's first command was silent for minutes, and two facts had two
+       figures each.
+     - A default target that lists the targets, folder names refused,
+       ``tests`` as a name of ``test``, hints that name the missing step, a
+       README that says how long the first command runs and what it prints,
+       and one figure for each fact.
+     - ``tests/test_make.py``; README and datasheet

@@ -120,18 +120,35 @@ def test_offset_missing_conversion_fails(tmp_path):
         post.offset(str(tmp_path))
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_psrr_fits_held_phase(tmp_path, sign):
-    time = np.linspace(0, 19.5e-6, 39001)
-    sh = np.where(time > 12.9e-6, VDDD, 0.0)
-    hold = np.where(time > 8e-6, VDDD, 0.0)
+def write_psrr(path, sign, end=9.5e-6, settling=0.0):
+    time = np.linspace(0, end, int(end / 0.5e-9) + 1)
+    sh = np.where(time > 2.9e-6, VDDD, 0.0)
+    hold = np.full_like(time, VDDD)
     vdda = 1.2 + 10e-3 * np.sin(2 * math.pi * 1e6 * time)
     # 10 uV of ripple on a drifting output: 60 dB
     vdiff = 0.25 + sign * 10e-6 * np.sin(2 * math.pi * 1e6 * time + 1.0) + sign * 500 * time
-    vdiff[time < 12.9e-6] = 0.0
-    write_columns(tmp_path / "psrr.dat", {"time": time, "vdiff": vdiff, "sh": sh, "hold": hold,
-                                          "vdda": vdda, "vddd": np.full_like(time, VDDD)})
+    vdiff += settling * np.exp(-(time - 2.9e-6) / 0.3e-6)
+    vdiff[time < 2.9e-6] = 0.0
+    write_columns(path / "psrr.dat", {"time": time, "vdiff": vdiff, "sh": sh, "hold": hold,
+                                      "vdda": vdda, "vddd": np.full_like(time, VDDD)})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_psrr_fits_held_phase(tmp_path, sign):
+    write_psrr(tmp_path, sign)
     assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_psrr_skips_the_settling(tmp_path):
+    # a 1 mV tail with 0.3 us time constant is down to 1 nV after 2 us
+    write_psrr(tmp_path, 1, settling=1e-3)
+    assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_psrr_short_window_fails(tmp_path):
+    write_psrr(tmp_path, 1, end=7.5e-6)
+    with pytest.raises(MeasureError, match="under 4 periods"):
+        post.psrr(str(tmp_path))
 
 
 def test_psrr_without_hold_fails(tmp_path):
@@ -151,23 +168,45 @@ def write_loop(path, dc_gain, pole1, pole2):
     write_columns(path, {"frequency": frequency, "loop_re": loop.real, "loop_im": loop.imag})
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_stability_takes_worst_of_each_loop(tmp_path, order):
-    poles = [3e7, 1e7]
-    if order:
-        poles.reverse()
-    write_loop(tmp_path / "loop_phi1.dat", 1000, 1e4, poles[0])
-    write_loop(tmp_path / "loop_phi2.dat", 1000, 1e4, poles[1])
-    write_loop(tmp_path / "loop_cm_phi1.dat", 100, 1e5, poles[1])
-    write_loop(tmp_path / "loop_cm_phi2.dat", 100, 1e5, poles[0])
+# second poles of three loops; the 10 MHz one sets the worst margin
+STABILITY_POLES = [3e7, 2e7, 1e7]
+
+
+@pytest.mark.parametrize("worst", [0, 1, 2])
+def test_stability_takes_worst_of_each_loop(tmp_path, worst):
+    poles = list(STABILITY_POLES)
+    poles[worst], poles[2] = poles[2], poles[worst]
+    cm_poles = list(reversed(poles))
+    for name, dm_pole, cm_pole in zip(post.LOOP_CONFIGURATIONS, poles, cm_poles):
+        write_loop(tmp_path / f"loop_{name}.dat", 1000, 1e4, dm_pole)
+        write_loop(tmp_path / f"loop_cm_{name}.dat", 100, 1e5, cm_pole)
     figures = post.stability(str(tmp_path))
     assert figures["pm_dm_deg"] == pytest.approx(51.8, abs=0.5)
     # the common-mode loops cross near 7.86 MHz with their first pole at 100 kHz
     assert figures["pm_cm_deg"] == pytest.approx(52.5, abs=0.5)
 
 
+def test_stability_reads_the_held_configuration(tmp_path):
+    for name in post.LOOP_CONFIGURATIONS:
+        write_loop(tmp_path / f"loop_{name}.dat", 1000, 1e4, 3e7)
+        write_loop(tmp_path / f"loop_cm_{name}.dat", 100, 1e5, 3e7)
+    write_loop(tmp_path / "loop_cm_phi2_hold.dat", 100, 1e5, 1e7)
+    figures = post.stability(str(tmp_path))
+    assert figures["pm_cm_deg"] == pytest.approx(52.5, abs=0.5)
+    assert figures["pm_dm_deg"] > 70
+
+
 def test_stability_missing_loop_fails(tmp_path):
     write_loop(tmp_path / "loop_phi1.dat", 1000, 1e4, 1e7)
+    with pytest.raises(MeasureError, match="cannot read"):
+        post.stability(str(tmp_path))
+
+
+def test_stability_missing_held_loop_fails(tmp_path):
+    for name in post.LOOP_CONFIGURATIONS:
+        write_loop(tmp_path / f"loop_{name}.dat", 1000, 1e4, 3e7)
+        write_loop(tmp_path / f"loop_cm_{name}.dat", 100, 1e5, 3e7)
+    (tmp_path / "loop_cm_phi2_hold.dat").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
         post.stability(str(tmp_path))
 
@@ -186,7 +225,7 @@ def lorentzian_charge(frequency, capacitance, resistance):
     return capacitance * thermal / np.sqrt(1 + (2 * math.pi * frequency * resistance * capacitance) ** 2)
 
 
-def write_noise(folder, ktc_scale=1.0, gain_re=-9e-3, gain_im=1e-5, rppd=RPPD_LINES):
+def write_noise(folder, ktc_scale=1.0, gain_re=-9e-3, gain_im=1e-5, rppd=RPPD_LINES, shift=0.0):
     frequency = np.logspace(1, 10, 3601)
     write_columns(folder / "noise_ktc.dat", {
         "frequency": frequency,
@@ -201,7 +240,7 @@ def write_noise(folder, ktc_scale=1.0, gain_re=-9e-3, gain_im=1e-5, rppd=RPPD_LI
     write_columns(folder / "noise_phi2.dat", {"frequency": frequency, "onoise": phi2})
     (folder / "noise.txt").write_text(
         f"charge_gain_re = {gain_re}\ncharge_gain_im = {gain_im}\ncktc_f = 500e-15\n"
-        "cel_f = 275e-15\ntemp_c = 85\n" + rppd)
+        f"cel_f = 275e-15\ntemp_c = 85\nshift_v = {shift}\n" + rppd)
 
 
 def test_noise_sums_terms(tmp_path):
@@ -212,6 +251,22 @@ def test_noise_sums_terms(tmp_path):
     amplify = 300e-6 / 9e12
     expected = math.sqrt(precharge ** 2 + autozero ** 2 + amplify ** 2) * 1e15
     assert figures["noise_ff_rms"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_noise_refers_by_the_shifted_step(tmp_path, shift):
+    write_noise(tmp_path)
+    nominal = post.noise(str(tmp_path))["noise_ff_rms"]
+    write_noise(tmp_path, shift=shift)
+    shifted = post.noise(str(tmp_path))["noise_ff_rms"]
+    # every term scales with 0.6 V over the step less the shift: 5.3% up or 4.8% down
+    assert shifted / nominal == pytest.approx(0.6 / (0.6 - shift), rel=1e-6)
+
+
+def test_noise_wild_shift_fails(tmp_path):
+    write_noise(tmp_path, shift=0.3)
+    with pytest.raises(MeasureError, match="did not convert"):
+        post.noise(str(tmp_path))
 
 
 def test_noise_uses_the_measured_gain(tmp_path):

@@ -297,15 +297,15 @@ set lane_offset 0.9
 set bottom_bridge_dy -5.0
 set top_bridge_dy 7.0
 proc pair_links {gap_x row} {
-    global bottom_gap top_gap
+    global bottom_gap top_gap bottom_bridge_dy top_bridge_dy
     set y [cap_y $row]
-    set yb [expr {$y + $::bottom_bridge_dy}]
-    set yt [expr {$y + $::top_bridge_dy}]
+    set yb [expr {$y + $bottom_bridge_dy}]
+    set yt [expr {$y + $top_bridge_dy}]
     rect m5 [expr {$gap_x - $bottom_gap - 0.5}] [expr {$yb - 1.0}] [expr {$gap_x + $bottom_gap + 0.5}] [expr {$yb + 1.0}]
     rect m6 [expr {$gap_x - $top_gap - 0.5}] [expr {$yt - 1.5}] [expr {$gap_x + $top_gap + 0.5}] [expr {$yt + 1.5}]
     return [list $yb $yt]
 }
-foreach {side gap_x} {P -28.0 N 28.0} {
+foreach {side gap_x} [list P [expr {-$cap_pitch}] N $cap_pitch] {
     set outer [expr {$gap_x + ($gap_x < 0 ? -1 : 1) * $lane_offset}]
     set inner [expr {$gap_x - ($gap_x < 0 ? -1 : 1) * $lane_offset}]
     set top TOP$side

@@ -112,14 +112,14 @@ and 1.5 pF, which is what the channel's OTA presents in amplify (23 to
 OP and ON of the amplify corebed with the T&H input switches open), and loads
 each output with the channel's ADC capacitor.
 
-============ ============== ======== ========= ========
-Row          Bar            tt       slow_cold fast_hot
-============ ============== ======== ========= ========
-gain         at least 0.965 0.9701   0.9708    0.9687
-settling     at most 1250   979 ns   1175 ns   887 ns
-pedestal     within 1 mV    -0.002   +0.0005   -0.003
-droop        at most 1 mV   0.003    0.001     0.028
-============ ============== ======== ========= ========
+================ =============== ======== ========= ========
+Row              Bar             tt       slow_cold fast_hot
+================ =============== ======== ========= ========
+gain             at least 0.965  0.9701   0.9708    0.9687
+settling (ns)    at most 1250    979      1175      887
+pedestal (mV)    -1 to +1        -0.0015  +0.0005   -0.0034
+droop (uV)       at most 1000    2.7      1.4       27.6
+================ =============== ======== ========= ========
 
 The gain bar follows from the gain budget. The T&H factor enters the channel
 gain directly, and at tt each 1% of it costs 0.25 fF of reading at +/-25 fF
@@ -158,10 +158,20 @@ stability_cm (deg)          at least 45                   -           60.4      
 
 The runs were ``signoff sim signoff/chemcap.toml steps --corner
 tt,slow_cold``, ``steps --corner fast_hot``, ``psrr --corner fast_hot
---samples 3`` and ``stability --corner slow_cold``. With the T&H schematic the
-gain had been 9.77, 9.26 and 10.36 mV/fF and function_tt 1.12 fF (the
-sign-off table of ``README.md``). The phase margins are those of the schematic
-T&H to 0.1 deg.
+--samples 3`` and ``stability --corner slow_cold``, at the commit "T&H drawn:
+common-centroid hold capacitors, its own sign-off, and the channel simulates
+its extraction", with the OTA of that time extracted and the switch network
+as a schematic. With the T&H schematic the gain had been 9.77, 9.26 and
+10.36 mV/fF and function_tt 1.12 fF (the sign-off table of ``README.md``). The
+phase margins are those of the schematic T&H to 0.1 deg.
+
+After the redrawn OTA and the drawn switch network came in (the merge of main
+into this branch), the same stability run gives 70.7 deg (differential) and
+59.9 deg (common mode), now the worst of three configurations, and the psrr
+run 50.9, 53.1 and 54.1 dB for the three samples. The steps runs at tt and
+slow_cold did not finish within signoff's 30 minutes on a machine shared with
+three other sign-off jobs, so there is no gain figure with all three blocks
+drawn yet.
 
 Extraction
 ----------

@@ -168,10 +168,10 @@ phase margins are those of the schematic T&H to 0.1 deg.
 After the redrawn OTA and the drawn switch network came in (the merge of main
 into this branch), the same stability run gives 70.7 deg (differential) and
 59.9 deg (common mode), now the worst of three configurations, and the psrr
-run 50.9, 53.1 and 54.1 dB for the three samples. The steps runs at tt and
-slow_cold did not finish within signoff's 30 minutes on a machine shared with
-three other sign-off jobs, so there is no gain figure with all three blocks
-drawn yet.
+run 50.9, 53.1 and 54.1 dB for the three samples. The steps runs at tt,
+slow_cold and fast_hot did not finish within signoff's 30 minutes on a machine
+shared with three other sign-off jobs, so there is no gain figure with all
+three blocks drawn yet (design notes, "Steps runs with three drawn blocks").
 
 Extraction
 ----------

@@ -70,9 +70,11 @@ XMS8 FP CMG VSSA VSSA sg13_lv_nmos w=18u l=3u ng=8
 XMZ1 FN PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMZ2 FP PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 
-* output load, 1 pF
-XCL1 OP VSSA cap_cmim w=25.82u l=25.82u
-XCL2 ON VSSA cap_cmim w=25.82u l=25.82u
+* output load, 2 pF
+* It sets the noise bandwidth of the auto-zero loop. With 1 pF the noise row read 0.206 fF
+* at fast_hot once the cascodes worked and the switch network was extracted.
+XCL1 OP VSSA cap_cmim w=36.51u l=36.51u
+XCL2 ON VSSA cap_cmim w=36.51u l=36.51u
 
 * Common-mode feedback
 

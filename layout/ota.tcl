@@ -17,7 +17,7 @@ set switch_wide_w 2
 set switch_p_w 0.6
 set switch_b_w 1.2;  set switch_b_p_w 2.4 ;# set B output gates
 set cmfb_cap 16.33
-set load_cap 25.82
+set load_cap 36.51
 
 set out build/layout
 file mkdir $out

@@ -909,3 +909,79 @@ The noise runs at 85 C at every corner. The charge that the four times
 wider set B gates inject lands on set B's capacitors and so in the output
 common mode at each insertion. The steps, offset and wake runs above
 include it; we did not run a separate deck on the CM settling.
+
+Review of the signed-off channel: noise, decks and CI time
+----------------------------------------------------------
+
+Noise referred by the shifted step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise post divided every term by the nominal 0.6 V electrode step. A cell
+delivers its charge under the step less the summing-node shift, and at
+fast_hot the shift is about +29 mV, so every term read about 5% low. The noise
+deck now switches one copy of the core from auto-zero to amplify, with the
+phase drives in phasegen's order, and measures the shift at the sample
+instant. The post refers every term by 0.6 V less that shift. At fast_hot
+with the OTA extracted and the other blocks schematic (``signoff sim
+signoff/chemcap.toml noise --corner fast_hot``), the figure went from 0.178 to
+0.187 fF with a shift of +28.7 mV.
+
+Two first tries were slow. Driven by its own phasegen, the switched copy made
+every operating point of the deck fall back to source stepping (4 minutes in
+place of 34 s). With plain phase sources, the transient of the whole deck took
+22 minutes, because the static copies with their DC fixtures are expensive in
+a transient: the switched copy alone runs in 5.5 s, with the two amplify
+copies beside it over 130 s. The static copies now sit under ``.if``, and the
+deck takes them out for the transient alone with ``alterparam copies=0``. The
+whole deck runs in 55 s.
+
+Noise with the working cascodes and the drawn switch network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the re-levelled OTA, swnet and tnh extracted, and the terms referred by
+the shifted step, the noise row read 0.206 fF at fast_hot against 0.2 (frozen
+charge 101.1 aC rms, as kT/C of 1034 fF a side). The extraction of swnet adds
+about 25 fF of wiring to each summing node and 7.7 fF between XP and XN. A
+per-device listing of the auto-zero run showed the bottom-plate switches
+S_bh, S_az and the OTA's booster loads at the top. Three attempts, each a
+``signoff sim signoff/chemcap.toml noise --corner fast_hot`` on a copy:
+
+=====  ============================================  ==========  =============
+No.    Change                                        noise (fF)  frozen (aC)
+=====  ============================================  ==========  =============
+0      as merged, 1 pF OTA output loads              0.2060      101.1
+1      output loads 1.5 pF                           0.2020      98.7
+2      1.5 pF, booster loads 1/2 um (half current)   0.2919      not read
+3      output loads 2 pF                             0.1989      not read
+=====  ============================================  ==========  =============
+
+Attempt 2 starves the booster. Attempt 3 is kept (``cells/ota.spice``,
+``layout/ota.tcl``). The loads set the bandwidth of the auto-zero loop, so the
+OTA noise that S_az samples falls, while the kT/C of the island does not. The
+row holds with 0.5% margin at fast_hot, which is the worst corner (0.192 fF at
+slow_cold with 1 pF).
+
+PSRR deck held from the wake-up conversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PSRR deck raised HOLD during the second conversion and simulated 19.5 us.
+It now holds HOLD high from the start, so the amplify phase of the wake-up
+conversion is held, and stops at 9.5 us. Both forms were run at tt on the
+nominal sample with the circuit of the commit "make layout draws every
+layout/CELL.tcl into build/layout/CELL.gds" (OTA extracted, the rest
+schematic):
+
+==========================  =========  ======================  ======================
+Deck                        wall time  PSRR, fit from +1 us    PSRR, fit from +2 us
+==========================  =========  ======================  ======================
+HOLD at 8 us, 19.5 us       66 s       58.26 dB                56.83 dB
+HOLD from start, 9.5 us     38 s       43.88 dB                56.86 dB
+==========================  =========  ======================  ======================
+
+In the new form the output still settles by 0.28 mV in the second microsecond
+of the held phase, and a fit from 1 us reads that tail as ripple. The old
+figure from 1 us was 1.4 dB optimistic for the same reason. The post now skips
+2 us of the held phase and needs at least 4 periods after it. The two forms
+then agree within 0.03 dB. The offset deck cannot be shortened the same way,
+because it reads the second conversion, a full 40 cycles after the wake-up
+one, and its VALID window already ends with the run.

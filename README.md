@@ -108,8 +108,14 @@ python3 -m pip install -r requirements.txt && make rtl layout sim BENCH=steps CO
 python3 -m pip install -r requirements.txt && make test
 ```
 
-The first runs the staircase at the typical corner and prints its readings.
-The second passes the tests. Other targets:
+The first builds the sequencer for d_cosim, draws the OTA, the switch network
+and the T&H, and runs the staircase of six conversions at the typical corner.
+It prints one line when the run starts and nothing more for 3 to 6 minutes.
+Then it prints a line per conversion, such as `step 5: +25.0 fF reads
++245.10 mV`, where the reading is OUTP minus OUTN as held by the T&H
+(nominally 10 mV per fF of cell difference), and the figures gain_mv_per_ff,
+read_error_ff, fit_error_ff and p_active_uw. The second runs the Python tests
+in a few seconds. `make` alone lists every target. Other targets:
 
 | Target | Does |
 |---|---|
@@ -118,8 +124,11 @@ The second passes the tests. Other targets:
 | `make flow` | the sequencer through OpenROAD into `build/flow` |
 | `make records` | the model's transfer curve, PSRR over frequency and noise budget at each corner, into `build/records` |
 | `make datasheet` | the datasheet's plots in `doc/`, from a sign-off run and `make records` |
-| `make layout`, `make layout-png` | the OTA layout into `build/layout/ota.gds`, and `doc/ota_layout.png` |
+| `make layout`, `make layout-png` | every drawn cell from `layout/CELL.tcl` into `build/layout/CELL.gds`, and `doc/ota_layout.png` |
 | `make crossings` | the block benches at the crossed corners (`CROSSING_JOBS=8` for 8 cores) |
 
-`.ci/run` installs the tools, builds, draws the OTA, tests and runs
-`signoff run` whole on `signoff/chemcap.toml` and `signoff/ota.toml`.
+`.ci/run` installs make, patch and the Python packages, and checks that
+ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys and `signoff` are
+installed (it cannot install those). It then builds, draws the three cells,
+runs the tests and runs `signoff run` whole on every configuration in
+`signoff/`, and prints the core time of the run from its run folders.

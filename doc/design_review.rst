@@ -267,7 +267,9 @@ run in every CI run.
        gates (XSB1 to XSB4, 0.3/0.6 um) were the weak point.
      - The stability bench runs a third configuration (amplify, T&H
        holding) and both figures take the worst of all three. Set B's
-       output gates are wider (``cells/ota.spice``).
+       output gates are four times wider (1.2/2.4 um), and the OTA's output
+       loads are 2 pF (design notes, "Noise with the working cascodes and
+       the drawn switch network").
      - ``stability`` bench (``pm_dm_deg``, ``pm_cm_deg``, rows stability_dm
        and stability_cm) at every corner; ``tests/test_post.py``;
        ``steps``, ``offset`` and ``psrr`` rerun in the same CI run
@@ -277,8 +279,11 @@ run in every CI run.
        against a Vdsat of 117 mV), and the auto-zero loop gain at 10 Hz was
        49.8 dB against 76.5 dB in amplify. The design notes had called this
        a phase lead of the narrower booster.
-     - The folding node is re-levelled (``cells/ota.spice``, design notes
-       "Auto-zero gain collapse"), and the note is corrected.
+     - Each booster sees its folding node through a weak-inversion NMOS
+       diode fed by one source finger, so the folding node sits at the
+       difference of two NMOS gate voltages, near 0.18 V at every corner.
+       The sinks are wider and longer (design notes, "Auto-zero gain of the
+       OTA"), and the old note is corrected.
      - ``ota_ol`` bench in ``signoff/ota.toml``: rows az_gain (at least
        70 dB) and cascode_margin (at least 40 mV at tt and slow_cold, with
        its fast_hot row)

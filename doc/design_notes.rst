@@ -986,6 +986,31 @@ then agree within 0.03 dB. The offset deck cannot be shortened the same way,
 because it reads the second conversion, a full 40 cycles after the wake-up
 one, and its VALID window already ends with the run.
 
+Channel runs with three drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first whole run with the mended OTA, swnet and tnh extracted was stopped
+after 22 minutes on 8 cores: each offset sample took 13 to 21 minutes of wall
+time with 9 runs on 8 cores, against about 1.5 minutes before. The first 4 us
+of the offset deck (power-down and most of the wake-up conversion) were run at
+tt on the nominal sample with each drawn block in turn put back to its
+schematic, all four at once on the same loaded machine:
+
+==============================================  =========
+Blocks simulated from their extraction          wall time
+==============================================  =========
+OTA, swnet, tnh                                 65 s
+OTA, tnh (swnet schematic)                      50 s
+OTA, swnet (tnh schematic)                      46 s
+swnet, tnh (OTA schematic)                      36 s
+==============================================  =========
+
+The extractions list every finger and every unit capacitor as a device of its
+own, and the redrawn OTA has dummies at the end of every row. The OTA's
+extraction costs the most. We kept every sample, corner and row, so the core
+time of the whole run exceeds the 150 core-minutes that we aimed at (the
+figure of the run is in the README and in ``signoff/pending``).
+
 Drawn T&H
 ---------
 

@@ -1094,14 +1094,14 @@ overlap in x), and the coupling is 3.8 fF on both sides.
 Steps runs with three drawn blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the T&H drawn on top of the redrawn OTA, the steps bench took about 4
-minutes per corner (``signoff sim signoff/chemcap.toml steps``, switch network
-as a schematic). Once the drawn switch network came in as well, the same runs
-at tt, slow_cold and fast_hot each stopped at signoff's 30 minute limit, with
-about 22 minutes of processor time, on a machine that carried three other
-sign-off jobs. We have not yet found which block's extraction sets the time
-step, and the bench has no ``minutes`` of its own. Until that is settled the
-channel has no gain figure with all three blocks drawn.
+With the T&H drawn beside the OTA (switch network as a schematic), the steps
+bench took about 4 minutes per corner (``signoff sim signoff/chemcap.toml
+steps``). With the switch network drawn as well, the runs at tt, slow_cold
+and fast_hot each stopped at signoff's 30 minute limit after about 22 minutes
+of processor time, on a machine that carried three other sign-off jobs. The
+cost of each extraction is in "Channel runs with three drawn blocks" above.
+Until the steps bench gets a longer limit or a lighter netlist, the channel
+has no gain figure with all three blocks drawn.
 
 Droop printed in mV
 ~~~~~~~~~~~~~~~~~~~

@@ -31,6 +31,22 @@ with a wake-up of a few microseconds.
 
 ## Results
 
+The tables below are from the last whole run, before this revision. This
+revision mends the OTA (set B gates, a level-shifted booster that keeps the
+NMOS cascodes out of triode in auto-zero, dummies, guard tracks, ports at the
+edge, 2 pF output loads), draws the switch network and the T&H with their own
+sign-off (`signoff/swnet.toml`, `signoff/tnh.toml`, `doc/swnet_layout.rst`,
+`doc/tnh_layout.rst`), refers the noise terms to the step less the
+summing-node shift, holds the PSRR deck from the wake-up conversion, and adds
+the rows and faults of `doc/design_review.rst`, "Review of the signed-off
+channel". Its whole sign-off run was not completed, so none of its figures
+stands here yet. The single-bench runs it was checked with are in
+`doc/design_notes.rst`: the noise row read 0.1989, 0.1869 and 0.1910 fF at
+fast_hot, slow_cold and tt (85 C, OTA, swnet and tnh extracted, an unfinished
+whole run stopped after 62 minutes), and `signoff/pending` lists what is open.
+`python3 -m chemcap.core_time build/signoff/*` prints the core time of a run
+from its run folders, and `.ci/run` prints it at its end.
+
 Every figure below was printed by the whole `signoff run` of `.ci/run` on a
 fresh clone of main, at the commit "Design review: the offset deck's gain
 comes from its wake-up conversion". The OTA is simulated extracted from its

@@ -6,8 +6,10 @@ Phase generator edges and power-down leakage, loaded by the switch network and t
 
 * Supplies, with the phase generator on its own meters
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* Both supplies rise from zero in 100 ns, so the run starts from a known power-down
+* state rather than from an operating point of the PRE interlock.
+VDDA vdda 0 pwl(0 0 100n {vdd})
+VDDD vddd 0 pwl(0 0 100n {vddd})
 VMETERA vdda vdda_pg 0
 VMETERD vddd vddd_pg 0
 
@@ -15,9 +17,9 @@ VMETERD vddd vddd_pg 0
 * Power-down in phase 1 at 6.6 us, a second wake-up at 7.5 us, and power-down in phase 2
 * at 9.25 us, where the sequencer clears SH and TRK and raises PRE at once.
 
-VPDANA pdana_src 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 6.6u 0 6.601u {vddd} 7.5u {vddd} 7.501u 0
+VPDANA pdana_src 0 pwl(0 0 100n {vddd} 3u {vddd} 3.001u 0 6.6u 0 6.601u {vddd} 7.5u {vddd} 7.501u 0
 + 9.25u 0 9.251u {vddd})
-VPRE pre_src 0 pwl(0 {vddd} 3.75u {vddd} 3.751u 0 6.6u 0 6.601u {vddd} 8.25u {vddd} 8.251u 0
+VPRE pre_src 0 pwl(0 0 100n {vddd} 3.75u {vddd} 3.751u 0 6.6u 0 6.601u {vddd} 8.25u {vddd} 8.251u 0
 + 9.25u 0 9.251u {vddd})
 VAZ az_src 0 pwl(0 0 3.25u 0 3.251u {vddd} 4.25u {vddd} 4.251u 0 5u 0 5.001u {vddd}
 + 5.5u {vddd} 5.501u 0 6.25u 0 6.251u {vddd} 6.6u {vddd} 6.601u 0
@@ -35,10 +37,6 @@ RTRK trk_src trk 1k
 XDUT vdda_pg 0 vddd_pg az sh trk pre pdana pd p1 p1b p1d p1db p2 p2b sa sab ra rab sb sbb rb rbb
 + tie tieb tb tbb ti tib th thb phasegen
 
-* Power-down levels of the PRE interlock, where the deck starts. At slow_cold with VDDA at
-* 1.32 V and VDDD at 1.08 V, gmin and source stepping and the transient start-up all
-* failed without them.
-.nodeset v(xdut.pre_b)=0 v(xdut.pre_ok)={vdd} v(xdut.p2_late)=0
 
 * References and held nodes, 1 kohm and 10 pF each
 

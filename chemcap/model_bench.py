@@ -88,8 +88,42 @@ def write_deck(run, name, inserted=()):
     return path
 
 
+# The Icarus shim of d_cosim reports "time reversal (A->B)" when ngspice rejects a step
+# after the sequencer has already run to time A and goes back to B. The sequencer's
+# inputs then reached it at most A - B early. A step back shorter than a tenth of the
+# clock's 1 ns edge moves no sequencer edge by more than that, so it is taken as a
+# note; a longer one, or one that cannot be read, fails the deck.
+COSIM_REVERSAL = re.compile(r"time reversal \(([^)]*)\) in Icarus Shim VPI")
+COSIM_REVERSAL_LIMIT_S = 100e-12
+
+
+def cosim_reversal(line):
+    """Length in seconds of the step back that a shim line reports, or None."""
+    found = COSIM_REVERSAL.search(line)
+    if not found:
+        return None
+    times = found.group(1).split("->")
+    try:
+        ahead, back = (float(value) for value in times)
+    except ValueError:
+        raise MeasureError(f"cannot read the times of '{line.strip()[:200]}'") from None
+    return ahead - back
+
+
 def ngspice_errors(text):
-    return [line.strip()[:200] for line in text.split("\n") if NGSPICE_ERROR.search(line)]
+    errors = []
+    for line in text.split("\n"):
+        if not NGSPICE_ERROR.search(line):
+            continue
+        try:
+            step_back = cosim_reversal(line)
+        except MeasureError as error:
+            errors.append(str(error))
+            continue
+        if step_back is not None and 0 <= step_back <= COSIM_REVERSAL_LIMIT_S:
+            continue
+        errors.append(line.strip()[:200])
+    return errors
 
 
 def simulate(run, name, inserted=()):

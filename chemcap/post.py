@@ -27,10 +27,8 @@ OFFSET_FULL_SCALE_FF = 25.0
 # later. Frozen charge that is still on the OTA input by then is read again and cancels.
 AMPLIFY_PHASE_S = 1.75e-6
 
-# electrode step, and the largest summing-node shift the gain budget allows (+/-62 mV
-# at fast_hot with a full-scale reference electrode)
+# electrode step; the shift of the summing nodes is judged by its own row
 ELECTRODE_STEP_V = 0.6
-MAX_SHIFT_V = 0.1
 
 # the PSRR fit skips the settling of the held amplify phase and spans at least 4 periods
 PSRR_SETTLE_S = 2e-6
@@ -213,9 +211,9 @@ def startup(folder):
 
 def signal_step(shift):
     """Voltage that a cell sees in the amplify phase: the electrode step less the shift."""
-    if not abs(shift) < MAX_SHIFT_V:
-        raise MeasureError(f"the summing nodes shift by {shift * 1e3:.1f} mV, beyond "
-                           f"{MAX_SHIFT_V * 1e3:.0f} mV, so the switched copy did not convert")
+    if not -ELECTRODE_STEP_V < shift < ELECTRODE_STEP_V:
+        raise MeasureError(f"the summing nodes shift by {shift * 1e3:.1f} mV, as far as the "
+                           f"{ELECTRODE_STEP_V:.1f} V step, so the switched copy did not convert")
     return ELECTRODE_STEP_V - shift
 
 
@@ -263,7 +261,7 @@ def noise(folder):
     for name, value in terms.items():
         print(f"{name}: {value * 1e15:.4f} fF rms")
     total = math.sqrt(sum(value ** 2 for value in terms.values()))
-    return {"noise_ff_rms": total * 1e15}
+    return {"noise_ff_rms": total * 1e15, "shift_mv": figures["shift_v"] * 1e3}
 
 
 BENCHES = {

@@ -263,8 +263,16 @@ def test_noise_refers_by_the_shifted_step(tmp_path, shift):
     assert shifted / nominal == pytest.approx(0.6 / (0.6 - shift), rel=1e-6)
 
 
-def test_noise_wild_shift_fails(tmp_path):
+def test_noise_prints_the_shift_in_mv(tmp_path):
     write_noise(tmp_path, shift=0.3)
+    assert post.noise(str(tmp_path))["shift_mv"] == pytest.approx(300)
+    write_noise(tmp_path, shift=-0.026)
+    assert post.noise(str(tmp_path))["shift_mv"] == pytest.approx(-26)
+
+
+@pytest.mark.parametrize("shift", [0.6, -0.7, float("nan")])
+def test_noise_shift_as_large_as_the_step_fails(tmp_path, shift):
+    write_noise(tmp_path, shift=shift)
     with pytest.raises(MeasureError, match="did not convert"):
         post.noise(str(tmp_path))
 

@@ -30,7 +30,8 @@ FOLDERS = benches cells chemcap doc
 help:
 	@echo "make targets:"
 	@echo "  rtl          sequencer for d_cosim (build/rtl), needed by every channel bench"
-	@echo "  layout       every drawn cell from layout/CELL.tcl into build/layout/CELL.gds"
+	@echo "  layout       every drawn cell from layout/CELL.tcl into build/layout/CELL.gds, and its"
+	@echo "               extraction with merged fingers into build/reduced/CELL.spice"
 	@echo "  test         Python tests (pytest)"
 	@echo "  sim          one bench at one corner, e.g. make sim BENCH=steps CORNER=tt"
 	@echo "  signoff      signoff run of every configuration in signoff/, as CI runs it"
@@ -132,6 +133,8 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout:
 	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "make: $(MAGIC) not found, Magic is needed" >&2; exit 1; }
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed, its extraction is needed" >&2; exit 1; }
+	@mkdir -p $(BUILD)/reduced
 	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) not found, set PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(BUILD)/layout
 	@for cell in $(LAYOUT_CELLS); do \
@@ -141,12 +144,18 @@ layout:
 			|| { cat $(BUILD)/layout/$$cell.log >&2; exit 1; }; \
 		test -s $(BUILD)/layout/$$cell.gds \
 			|| { cat $(BUILD)/layout/$$cell.log >&2; echo "make: Magic wrote no $(BUILD)/layout/$$cell.gds" >&2; exit 1; }; \
+		rm -f $(BUILD)/extracted/$$cell.spice $(BUILD)/reduced/$$cell.spice; \
+		echo "signoff extract signoff/$$cell.toml $$cell"; \
+		signoff extract signoff/$$cell.toml $$cell > $(BUILD)/layout/$$cell.extract.log 2>&1 \
+			|| { cat $(BUILD)/layout/$$cell.extract.log >&2; exit 1; }; \
+		$(PYTHON) -m chemcap.reduce $(BUILD)/extracted/$$cell.spice $(BUILD)/reduced/$$cell.spice || exit 1; \
 	done
 
-# The channel benches simulate the drawn cells' extractions, so they need the GDS.
+# The channel benches simulate the drawn cells' extractions, so they need the GDS and
+# the netlist with merged fingers.
 layout-built:
-	@for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/layout/$$cell.gds \
-		|| { echo "make: $(BUILD)/layout/$$cell.gds is missing, run make layout first" >&2; exit 1; }; done
+	@for cell in $(LAYOUT_CELLS); do for file in $(BUILD)/layout/$$cell.gds $(BUILD)/reduced/$$cell.spice; do \
+		test -s $$file || { echo "make: $$file is missing, run make layout first" >&2; exit 1; }; done; done
 
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_KLAYOUT) layout/ota_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)

@@ -93,14 +93,17 @@ Bfb2 cb2 0 v = v(Xota.bon) - v(VOCM) + v(VCMB)
 * 100 Mohm across Cf (a corner at 26 kHz, 2 to 3% off an AC charge gain near 100 kHz)
 * but also bounds the integration of the input pair's gate current on Cf, which a
 * servo fixture lets grow without limit below 1 kHz in .noise.
+* The low-pass is 1 Mohm and 1 mF (1000 s). With 1 ohm and 1 kF, the same 1000 s, the
+* capacitor's companion conductance in a transient was near 1e13 S, and ngspice took
+* about 40 Newton iterations a step on the switched copy of the noise deck.
 Bex1 ex1 0 v = v(ON) - (1 - {az})*(v(VOCM) - v(VICM)) - v(XP)
-Rex1 ex1 el1 1 noisy=0
-Cel1 el1 0 1k
+Rex1 ex1 el1 1meg noisy=0
+Cel1 el1 0 1m
 Rfx1 XP fx1 100meg noisy=0
 Bfx1 fx1 0 v = {servo}*(v(XP) + v(el1)) + (1 - {servo})*(v(XP) + v(ex1))
 Bex2 ex2 0 v = v(OP) - (1 - {az})*(v(VOCM) - v(VICM)) - v(XN)
-Rex2 ex2 el2 1 noisy=0
-Cel2 el2 0 1k
+Rex2 ex2 el2 1meg noisy=0
+Cel2 el2 0 1m
 Rfx2 XN fx2 100meg noisy=0
 Bfx2 fx2 0 v = {servo}*(v(XN) + v(el2)) + (1 - {servo})*(v(XN) + v(ex2))
 * the held T&H plates sit at VOCM; the tracking switches win over 1 Gohm

@@ -77,3 +77,12 @@ def test_datasheet_names_the_missing_run(tmp_path):
     result = make("datasheet", f"BUILD={tmp_path}")
     assert result.returncode != 0
     assert "run make signoff" in result.stderr
+
+
+def test_sim_names_the_missing_reduced_netlist(tmp_path):
+    (tmp_path / "layout").mkdir()
+    for cell in ("ota", "swnet", "tnh"):
+        (tmp_path / "layout" / f"{cell}.gds").write_bytes(b"gds")
+    result = make("sim", "BENCH=steps", f"BUILD={tmp_path}")
+    assert result.returncode != 0
+    assert "reduced/ota.spice is missing, run make layout first" in result.stderr

@@ -92,7 +92,7 @@ def test_staircase_missing_reading_fails():
 def test_average_power():
     time = np.linspace(0, 1e-6, 101)
     current = np.where(time < 0.5e-6, 100e-6, 200e-6)
-    assert measure.average_power(time, current, 1.2, 0.6e-6, 1e-6) == pytest.approx(240e-6)
+    assert measure.average_power(time, current, 1.2, 0.6e-6, 1e-6) == pytest.approx(240e-6, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure.average_power(time, current, 1.2, 2e-6, 3e-6)
 
@@ -101,10 +101,10 @@ def test_average_power():
 
 def test_settle_time():
     times = [5e-6, 15e-6, 25e-6, 35e-6]
-    assert measure.settle_time(times, [0.20, 0.249, 0.2502, 0.25], 1e-6) == pytest.approx(14e-6)
-    assert measure.settle_time(times, [0.2499, 0.249, 0.2502, 0.25], 1e-6) == pytest.approx(4e-6)
+    assert measure.settle_time(times, [0.20, 0.249, 0.2502, 0.25], 1e-6) == pytest.approx(14e-6, rel=1e-6, abs=0)
+    assert measure.settle_time(times, [0.2499, 0.249, 0.2502, 0.25], 1e-6) == pytest.approx(4e-6, rel=1e-6, abs=0)
     # a late excursion restarts the count
-    assert measure.settle_time(times, [0.25, 0.20, 0.2502, 0.25], 1e-6) == pytest.approx(24e-6)
+    assert measure.settle_time(times, [0.25, 0.20, 0.2502, 0.25], 1e-6) == pytest.approx(24e-6, rel=1e-6, abs=0)
 
 
 def test_settle_time_negative_output():
@@ -125,7 +125,7 @@ def test_sine_line_fit_ignores_ramp(sign):
     time = np.linspace(0, 5e-6, 2001)
     signal = sign * 50e-6 * np.sin(2 * math.pi * 1e6 * time + 0.3) + sign * 2e3 * time + 0.6
     fit = measure.sine_line_fit(time, signal, 1e6)
-    assert fit["amplitude"] == pytest.approx(50e-6, rel=1e-3)
+    assert fit["amplitude"] == pytest.approx(50e-6, rel=1e-3, abs=0)
     assert fit["slope"] == pytest.approx(sign * 2e3, rel=1e-3)
 
 
@@ -183,14 +183,14 @@ def test_worst_in_both_orders():
 
 def test_integrate_density_white():
     frequency = np.linspace(0, 1e6, 1001)
-    assert measure.integrate_density(frequency, np.full(1001, 10e-9)) == pytest.approx(10e-6)
+    assert measure.integrate_density(frequency, np.full(1001, 10e-9)) == pytest.approx(10e-6, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         measure.integrate_density(frequency[::-1], np.full(1001, 10e-9))
 
 
 def test_ktc_charge_of_electrode():
     # 275 fF at 85 C: 36.8 aC, or 0.061 fF at 0.6 V
-    assert measure.ktc_charge(85, 275e-15) / 0.6 == pytest.approx(0.0614e-15, rel=0.01)
+    assert measure.ktc_charge(85, 275e-15) / 0.6 == pytest.approx(0.0614e-15, rel=0.01, abs=0)
 
 
 def band(centre, width, level, points=4001):
@@ -204,7 +204,7 @@ def band(centre, width, level, points=4001):
 def test_weighted_white_noise_keeps_its_power():
     frequency = np.logspace(5, 9, 801)
     value = measure.integrate_weighted(frequency, np.full_like(frequency, 1e-9), 1.75e-6)
-    assert value == pytest.approx(1e-9 * math.sqrt(1e9 - 1e5), rel=1e-3)
+    assert value == pytest.approx(1e-9 * math.sqrt(1e9 - 1e5), rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("cycles, weight", [(0.5, 2.0), (1.0, 0.0), (0.02, 1 - math.cos(0.04 * math.pi))])

@@ -25,15 +25,15 @@ def ideal(**changes):
 def test_ideal_charge_sharing_gives_step_over_feedback():
     channel = ideal()
     assert model.summing_node_shift(channel, 0.0) == pytest.approx(0, abs=1e-12)
-    assert model.gain(channel) == pytest.approx(0.6 / 60e-15, rel=1e-3)
+    assert model.gain(channel) == pytest.approx(0.6 / 60e-15, rel=1e-3, abs=0)
     assert float(model.output(channel, 25e-15)) > 0 > float(model.output(channel, -25e-15))
 
 
 def test_uncancelled_electrode_moves_summing_nodes():
     channel = ideal(electrode=300e-15)
     expected = (0.6 * 300e-15 - 0.66 * 250e-15) / (585e-15 + 1e-18)
-    assert model.summing_node_shift(channel, 0.0) == pytest.approx(expected, rel=1e-9)
-    assert model.gain(channel) == pytest.approx((0.6 - expected) / 60e-15, rel=2e-3)
+    assert model.summing_node_shift(channel, 0.0) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert model.gain(channel) == pytest.approx((0.6 - expected) / 60e-15, rel=2e-3, abs=0)
 
 
 def test_cell_difference_bows_the_transfer():
@@ -57,8 +57,8 @@ def test_nonlinearity_of_a_parabola():
     bow = 0.5e-15
     y = 1e13 * (x - bow * (x / 25e-15) ** 2)
     expected = 100 * bow * (1 - np.mean((x / 25e-15) ** 2)) / 50e-15
-    assert model.nonlinearity_pct_fs(x, y) == pytest.approx(expected, rel=1e-6)
-    assert model.nonlinearity_pct_fs(x, -y[::-1]) == pytest.approx(expected, rel=1e-6)
+    assert model.nonlinearity_pct_fs(x, y) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert model.nonlinearity_pct_fs(x, -y[::-1]) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_falling_transfer_fails():
@@ -71,18 +71,18 @@ def test_falling_transfer_fails():
 
 def test_offset_terms():
     channel = ideal()
-    assert model.ota_offset_term(channel, 1e-3) == pytest.approx(275e-15 * 1e-3 / 0.6)
+    assert model.ota_offset_term(channel, 1e-3) == pytest.approx(275e-15 * 1e-3 / 0.6, rel=1e-6, abs=0)
     assert model.baseline_mismatch_term(channel, 0.001) == pytest.approx(
         math.sqrt(2) * 0.001 * 250e-15 * 0.66 / 0.6)
-    assert model.switch_charge_term([3e-18, 4e-18]) == pytest.approx(math.sqrt(2) * 5e-18 / 0.6)
+    assert model.switch_charge_term([3e-18, 4e-18]) == pytest.approx(math.sqrt(2) * 5e-18 / 0.6, rel=1e-6, abs=0)
 
 
 # noise
 
 def test_electrode_ktc():
     kt = BOLTZMANN * (85 + 273.15)
-    assert model.electrode_ktc(ideal(), 85) == pytest.approx(math.sqrt(2 * kt * 275e-15) / 0.6)
-    assert model.electrode_ktc(ideal(), 85) == pytest.approx(0.0872e-15, rel=2e-3)
+    assert model.electrode_ktc(ideal(), 85) == pytest.approx(math.sqrt(2 * kt * 275e-15) / 0.6, rel=1e-9, abs=0)
+    assert model.electrode_ktc(ideal(), 85) == pytest.approx(0.0869e-15, rel=2e-3, abs=0)
 
 
 def test_frozen_charge_of_a_silent_ota_is_ktc_of_the_island():
@@ -108,7 +108,7 @@ def test_amplify_noise_of_a_white_input_in_a_one_pole_loop():
 
 def test_hold_ktc_of_a_lone_capacitor():
     kt = BOLTZMANN * (85 + 273.15)
-    assert model.hold_ktc(ideal(), 85, 1e13) == pytest.approx(math.sqrt(2 * kt / 3e-12) / 1e13)
+    assert model.hold_ktc(ideal(), 85, 1e13) == pytest.approx(math.sqrt(2 * kt / 3e-12) / 1e13, rel=1e-9, abs=0)
 
 
 def test_negative_noise_density_fails():
@@ -129,11 +129,11 @@ def test_output_common_mode_adds_each_line_error():
 def test_summing_node_common_mode_conversion():
     channel = ideal()
     summing = model.summing_node_common_mode(channel, 0.01, 0.0, 25e-15)
-    assert summing == pytest.approx(60e-15 * 0.01 / (585e-15 + 1e-18 + 12.5e-15))
+    assert summing == pytest.approx(60e-15 * 0.01 / (585e-15 + 1e-18 + 12.5e-15), rel=1e-6, abs=0)
     with_charge = model.summing_node_common_mode(channel, 0.01, 1e-15, 25e-15)
-    assert with_charge == pytest.approx((60e-15 * 0.01 + 1e-15) / (585e-15 + 1e-18 + 12.5e-15))
+    assert with_charge == pytest.approx((60e-15 * 0.01 + 1e-15) / (585e-15 + 1e-18 + 12.5e-15), rel=1e-6, abs=0)
     differential = model.supply_to_output(channel, summing, 1e12, 25e-15)
-    assert differential == pytest.approx(25e-15 * summing / 60e-15)
+    assert differential == pytest.approx(25e-15 * summing / 60e-15, rel=1e-6, abs=0)
     assert model.rejection_db(1e-3) == pytest.approx(60)
 
 
@@ -145,8 +145,8 @@ def test_supply_without_output_fails():
 # bench helpers
 
 def test_spice_numbers():
-    assert model_bench.spice_number("2u") == pytest.approx(2e-6)
-    assert model_bench.spice_number("16.33u") == pytest.approx(16.33e-6)
+    assert model_bench.spice_number("2u") == pytest.approx(2e-6, rel=1e-6, abs=0)
+    assert model_bench.spice_number("16.33u") == pytest.approx(16.33e-6, rel=1e-6, abs=0)
     assert model_bench.spice_number("1meg") == pytest.approx(1e6)
     assert model_bench.spice_number("0.13") == pytest.approx(0.13)
     with pytest.raises(MeasureError):
@@ -162,7 +162,7 @@ def test_ngspice_errors_are_found():
 def test_short_cosim_reversal_is_a_note_and_a_long_one_an_error():
     short = "Error: time reversal (5.12571e-06->5.125701667e-06) in Icarus Shim VPI!\n"
     assert model_bench.ngspice_errors(short) == []
-    assert model_bench.cosim_reversal(short) == pytest.approx(8.333e-12, rel=1e-3)
+    assert model_bench.cosim_reversal(short) == pytest.approx(8.333e-12, rel=1e-3, abs=0)
     long = "Error: time reversal (5.1257e-06->5.1255e-06) in Icarus Shim VPI!\n"
     assert len(model_bench.ngspice_errors(long)) == 1
     # a step forward reported as a reversal is not a short step back
@@ -181,8 +181,8 @@ def test_offset_devices_by_their_nets():
 
 def test_swnet_parts_of_the_schematic():
     area, switches = model_bench.swnet_parts(os.path.join(CASES, "model_cells.spice"))
-    assert area == pytest.approx(100e-12)
-    assert model_bench.switch_width(switches["az"]) == pytest.approx(2e-6)
+    assert area == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert model_bench.switch_width(switches["az"]) == pytest.approx(2e-6, rel=1e-9, abs=0)
     assert [name for name, *_ in switches["pre"]] == ["xpre_p"]
     assert [name for name, *_ in switches["sh"]] == ["xsh_p"]
 
@@ -190,10 +190,10 @@ def test_swnet_parts_of_the_schematic():
 def test_swnet_parts_of_an_extraction():
     area, switches = model_bench.swnet_parts(os.path.join(CASES, "model_swnet_extracted.spice"))
     # two units from XP to BP; the feedback and the N-side units are not the baseline
-    assert area == pytest.approx(2 * 2.53e-6 * 2.53e-6)
+    assert area == pytest.approx(2 * 2.53e-6 * 2.53e-6, rel=1e-6, abs=0)
     assert sorted(name for name, *_ in switches["az"]) == ["x1", "x3"]
-    assert model_bench.switch_width(switches["az"]) == pytest.approx(2e-6)
-    assert switches["pre"] == [("x4", "sg13_lv_pmos", pytest.approx(0.5e-6), pytest.approx(0.13e-6))]
+    assert model_bench.switch_width(switches["az"]) == pytest.approx(2e-6, rel=1e-9, abs=0)
+    assert switches["pre"] == [("x4", "sg13_lv_pmos", pytest.approx(0.5e-6, rel=1e-6, abs=0), pytest.approx(0.13e-6))]
     assert [name for name, *_ in switches["sh"]] == ["x5"]
 
 
@@ -231,7 +231,7 @@ def test_ota_sigma_vos_known_answer():
     sinks = 2 * ((50e-6 * 1.95e-3) ** 2 + (5e-6 * 2.5e-3) ** 2)
     source = (40e-6 * 2.2e-3) ** 2 + (4e-6 * 3.3e-3) ** 2
     expected = math.sqrt(pair + sinks + source) / 100e-6
-    assert model_bench.ota_sigma_vos(devices, points, mismatch) == pytest.approx(expected, rel=1e-6)
+    assert model_bench.ota_sigma_vos(devices, points, mismatch) == pytest.approx(expected, rel=1e-6, abs=0)
     del points["gm_x4"]
     with pytest.raises(MeasureError, match="gm_x4"):
         model_bench.ota_sigma_vos(devices, points, mismatch)
@@ -239,9 +239,9 @@ def test_ota_sigma_vos_known_answer():
 
 def test_kit_mismatch_coefficients():
     mismatch = model_bench.kit_mismatch(os.path.join(CASES, "kit"))
-    assert mismatch["nmos", "delvto"] == pytest.approx(3.9e-9)
-    assert mismatch["pmos", "factuo"] == pytest.approx(3.3e-9)
-    assert mismatch["mim"] == pytest.approx(1e-8)
+    assert mismatch["nmos", "delvto"] == pytest.approx(3.9e-9, rel=1e-6, abs=0)
+    assert mismatch["pmos", "factuo"] == pytest.approx(3.3e-9, rel=1e-6, abs=0)
+    assert mismatch["mim"] == pytest.approx(1e-8, rel=1e-6, abs=0)
     with pytest.raises(MeasureError, match="cannot read"):
         model_bench.kit_mismatch(CASES)
 
@@ -344,7 +344,7 @@ def blocks(tmp_path):
 def test_evaluate_ideal_blocks(blocks):
     results, records = model_bench.evaluate(blocks, model_bench.kit_mismatch(os.path.join(CASES, "kit")))
     assert results["model_gain_mv_per_ff"] == pytest.approx(10.0, rel=2e-3)
-    assert results["transistor_gain_mv_per_ff"] == pytest.approx(10.0, rel=1e-6)
+    assert results["transistor_gain_mv_per_ff"] == pytest.approx(10.0, rel=1e-6, abs=0)
     assert results["gain_match_pct"] == pytest.approx(0, abs=0.2)
     summing = 60e-15 * 0.01 / (600e-15 + 12.5e-15)
     assert results["model_psrr_db"] == pytest.approx(-20 * math.log10(25e-15 / 60e-15 * summing), abs=0.01)

@@ -260,7 +260,7 @@ def test_noise_refers_by_the_shifted_step(tmp_path, shift):
     write_noise(tmp_path, shift=shift)
     shifted = post.noise(str(tmp_path))["noise_ff_rms"]
     # every term scales with 0.6 V over the step less the shift: 5.3% up or 4.8% down
-    assert shifted / nominal == pytest.approx(0.6 / (0.6 - shift), rel=1e-6)
+    assert shifted / nominal == pytest.approx(0.6 / (0.6 - shift), rel=1e-6, abs=0)
 
 
 def test_noise_prints_the_shift_in_mv(tmp_path):

@@ -14,7 +14,8 @@ LOGIC_BENCH = rtl/sequencer_tb.sv
 RESET_BENCH = rtl/sequencer_reset_tb.sv
 SOURCES = $(SEQUENCER_RTL) $(COSIM_TOP) $(LOGIC_BENCH) $(RESET_BENCH)
 
-COSIM_VVP = $(RTL_BUILD)/sequencer.vvp
+COSIM_LIBRARY = $(RTL_BUILD)/sequencer.so
+VERILATOR_BUILD = $(RTL_BUILD)/verilator
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
@@ -25,7 +26,7 @@ FOLDERS = benches cells chemcap doc
 
 .DEFAULT_GOAL := help
 .DELETE_ON_ERROR:
-.PHONY: $(TARGETS) $(FOLDERS) tests icarus layout-built
+.PHONY: $(TARGETS) $(FOLDERS) tests icarus verilator layout-built
 
 help:
 	@echo "make targets:"
@@ -50,6 +51,10 @@ $(FOLDERS):
 	@echo "make: '$@' is a folder, not a target (targets: $(TARGETS))" >&2; exit 1
 
 # Tool check
+verilator:
+	@command -v $(VERILATOR) >/dev/null 2>&1 || { echo "make: $(VERILATOR) not found, Verilator is needed for the channel benches' sequencer" >&2; exit 1; }
+	@command -v ngspice >/dev/null 2>&1 || { echo "make: ngspice not found, its vlnggen script builds the sequencer library" >&2; exit 1; }
+
 icarus:
 	@command -v $(IVERILOG) >/dev/null 2>&1 || { echo "make: $(IVERILOG) not found, Icarus Verilog is needed" >&2; exit 1; }
 	@command -v $(VVP) >/dev/null 2>&1 || { echo "make: $(VVP) not found, Icarus Verilog is needed" >&2; exit 1; }
@@ -60,11 +65,21 @@ $(RTL_BUILD):
 $(SOURCES):
 	@test -f $@ || { echo "make: source $@ is missing" >&2; exit 1; }
 
-# Sequencer for d_cosim
-rtl: $(COSIM_VVP)
+# Sequencer for d_cosim: ngspice's vlnggen script takes the RTL through Verilator into a
+# shared library. Verilator runs without timing, so the power-on reset delays of the
+# d_cosim top (there for Icarus) are dropped with their warning; its two-state
+# flops start at zero.
+VERILATOR ?= verilator
 
-$(COSIM_VVP): $(COSIM_TOP) $(SEQUENCER_RTL) | icarus $(RTL_BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s sequencer_cosim -o $@ $(COSIM_TOP) $(SEQUENCER_RTL)
+rtl: $(COSIM_LIBRARY)
+
+$(COSIM_LIBRARY): $(COSIM_TOP) $(SEQUENCER_RTL) | verilator $(RTL_BUILD)
+	@rm -rf $(VERILATOR_BUILD) && mkdir -p $(VERILATOR_BUILD)
+	@echo "ngspice vlnggen $(COSIM_TOP) $(SEQUENCER_RTL)"
+	@cd $(VERILATOR_BUILD) && ngspice -b vlnggen -- --no-timing -Wno-STMTDLY --top-module sequencer_cosim \
+		$(abspath $(COSIM_TOP)) $(abspath $(SEQUENCER_RTL)) > vlnggen.log 2>&1 < /dev/null
+	@test -s $(VERILATOR_BUILD)/.so || { cat $(VERILATOR_BUILD)/vlnggen.log >&2; echo "make: vlnggen built no library" >&2; exit 1; }
+	@mv $(VERILATOR_BUILD)/.so $@
 
 # Logic benches
 $(LOGIC_VVP): $(LOGIC_BENCH) $(SEQUENCER_RTL) | icarus $(RTL_BUILD)

@@ -9,10 +9,14 @@ abridge_in [%vd(CLK VSSD) %vd(RST_N VSSD) %vd(PD VSSD) %vd(HOLD VSSD)]
 .model sequencer_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * RTL
-* The vvp file comes from make rtl. PRE and PDANA leave d_cosim inverted, so the
-* operating point, which sees every d_cosim output low, finds the channel powered down.
+* The library comes from make rtl: the RTL through Verilator (ngspice's vlnggen), which
+* evaluates the sequencer at each input edge and keeps no time of its own. Icarus through
+* its shim ran ahead to every time point that ngspice tried, and when ngspice rejected a
+* step at a clock edge and went back 5 to 8 ps, the shim reported an error.
+* PRE and PDANA leave d_cosim inverted, so the operating point, which sees every
+* d_cosim output low, finds the channel powered down.
 acosim [clk_d rst_n_d pd_d hold_d] [az_d sh_d trk_d pre_n_d pdana_n_d valid_d] sequencer_rtl
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10p
+.model sequencer_rtl d_cosim simulation="$ROOT/build/rtl/sequencer.so" delay=10p
 
 * Output bridges
 abridge_out [az_d sh_d trk_d valid_d]

@@ -15,7 +15,7 @@ from chemcap.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
-SEQUENCER_VVP = os.path.join(ROOT, "build", "rtl", "sequencer.vvp")
+SEQUENCER_LIBRARY = os.path.join(ROOT, "build", "rtl", "sequencer.so")
 
 NGSPICE_ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error"
@@ -49,20 +49,20 @@ def include_path(name, folder):
 
 
 def sequencer_copy(folder):
-    """benches/sequencer.inc with the vvp file linked into the run folder. ngspice lowers
-    the case of a sim_args path, so the link has a short lower-case name."""
-    if not os.path.isfile(SEQUENCER_VVP):
-        raise MeasureError(f"{SEQUENCER_VVP} is missing; run make rtl")
-    link = os.path.join(folder, "sequencer.vvp")
+    """benches/sequencer.inc with the sequencer library linked into the run folder.
+    ngspice lowers the case of a path in a deck, so the link has a short lower-case name."""
+    if not os.path.isfile(SEQUENCER_LIBRARY):
+        raise MeasureError(f"{SEQUENCER_LIBRARY} is missing; run make rtl")
+    link = os.path.join(folder, "sequencer.so")
     if os.path.lexists(link):
         os.remove(link)
-    os.symlink(SEQUENCER_VVP, link)
+    os.symlink(SEQUENCER_LIBRARY, link)
     with open(os.path.join(ROOT, "benches", "sequencer.inc")) as handle:
         text = handle.read()
-    if "$ROOT/build/rtl/sequencer.vvp" not in text:
-        raise MeasureError("benches/sequencer.inc no longer names $ROOT/build/rtl/sequencer.vvp")
+    if "$ROOT/build/rtl/sequencer.so" not in text:
+        raise MeasureError("benches/sequencer.inc no longer names $ROOT/build/rtl/sequencer.so")
     with open(os.path.join(folder, "sequencer.inc"), "w") as handle:
-        handle.write(text.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
+        handle.write(text.replace("$ROOT/build/rtl/sequencer.so", "./sequencer.so"))
 
 
 def write_deck(run, name, inserted=()):
@@ -88,42 +88,8 @@ def write_deck(run, name, inserted=()):
     return path
 
 
-# The Icarus shim of d_cosim reports "time reversal (A->B)" when ngspice rejects a step
-# after the sequencer has already run to time A and goes back to B. The sequencer's
-# inputs then reached it at most A - B early. A step back shorter than a tenth of the
-# clock's 1 ns edge moves no sequencer edge by more than that, so it is taken as a
-# note; a longer one, or one that cannot be read, fails the deck.
-COSIM_REVERSAL = re.compile(r"time reversal \(([^)]*)\) in Icarus Shim VPI")
-COSIM_REVERSAL_LIMIT_S = 100e-12
-
-
-def cosim_reversal(line):
-    """Length in seconds of the step back that a shim line reports, or None."""
-    found = COSIM_REVERSAL.search(line)
-    if not found:
-        return None
-    times = found.group(1).split("->")
-    try:
-        ahead, back = (float(value) for value in times)
-    except ValueError:
-        raise MeasureError(f"cannot read the times of '{line.strip()[:200]}'") from None
-    return ahead - back
-
-
 def ngspice_errors(text):
-    errors = []
-    for line in text.split("\n"):
-        if not NGSPICE_ERROR.search(line):
-            continue
-        try:
-            step_back = cosim_reversal(line)
-        except MeasureError as error:
-            errors.append(str(error))
-            continue
-        if step_back is not None and 0 <= step_back <= COSIM_REVERSAL_LIMIT_S:
-            continue
-        errors.append(line.strip()[:200])
-    return errors
+    return [line.strip()[:200] for line in text.split("\n") if NGSPICE_ERROR.search(line)]
 
 
 def simulate(run, name, inserted=()):

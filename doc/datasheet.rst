@@ -63,8 +63,8 @@ order the signal passes them, with the support blocks last.
   non-overlapping switch drives. Every switch that touches a summing node opens
   before the switches at its far side.
 - The sequencer (``rtl/chemcap_sequencer.sv``) is synthesizable SystemVerilog on
-  VDDD. It is not part of ``chemcap_channel``, and the benches run it in Icarus
-  through d_cosim.
+  VDDD. It is not part of ``chemcap_channel``. The channel benches run it
+  through d_cosim, built by Verilator, and the logic benches run it in Icarus.
 
 Ports
 -----

@@ -1109,3 +1109,82 @@ Droop printed in mV
 The droop was first printed in mV, and signoff refused the figure (0.029 mV
 against a 1 mV bar) as a value that seems to lack its unit's prefix. The bench
 prints it in uV.
+
+Sign-off runs of the mended channel
+-----------------------------------
+
+Sequencer co-simulation stopped on a step back
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole ``.ci/run`` of the commit "Switch network layout document" ended
+SIGNOFF FAIL on ``signoff/chemcap.toml``: the model runs (fast_hot among the
+spec runs, and the runs without a fault that the fault check compares with)
+stopped with d_cosim errors, so model_gain and model_gain_window failed with
+and without their faults. The sequencer ran in
+Icarus through ngspice's shim, which advances the Verilog time to every time
+point that ngspice tries. When ngspice rejects a step at a clock edge and goes
+back 5 to 8 ps, the shim has already run past it and reports a time reversal,
+and the run ends. A tolerance of a few picoseconds in our own reading of the
+log was tried first and dropped: a run that went back has already handed the
+sequencer its inputs late.
+
+``make rtl`` now takes the RTL through Verilator with ngspice's ``vlnggen``
+script into ``build/rtl/sequencer.so``, which d_cosim calls at each input
+edge; it keeps no time of its own, so a step back cannot reach it. Verilator
+runs without timing, and the power-on reset of the d_cosim top (there for
+Icarus) falls away; every channel bench starts with RST_N low. The logic
+benches stay in Icarus. Runs of ``signoff sim signoff/chemcap.toml`` with the
+extracted OTA gave the same figures under both simulators:
+
+==========================  ======================  ======================
+Bench, corner               Icarus                  Verilator
+==========================  ======================  ======================
+model, fast_hot             -0.59315 %, 3 min 38 s  -0.5936 %, 2 min 43 s
+wake, tt                    4.375 us, 2.97 nA       4.375 us, 2.97 nA
+==========================  ======================  ======================
+
+``tests/test_model.py`` keeps a test that a time reversal in a log is an
+error.
+
+Noise fixture that slowed the transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the last whole run the noise bench at slow_cold took 18.5 minutes. The DC
+fixtures of ``benches/parts.inc`` low-pass the servo error through 1 ohm and
+1 kF (1000 s). In the transient of the switched copy, the companion
+conductance of 1 kF was near 1e13 S, and ngspice took about 40 Newton
+iterations a step. The low-pass is now 1 Mohm and 1 mF, the same 1000 s, and
+the noise run at slow_cold takes 1 min 15 s (``signoff sim
+signoff/chemcap.toml noise --corner slow_cold``, extracted OTA).
+
+Phase generator bench from a supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase generator bench started from an operating point with both
+supplies up, which it found only with ``.nodeset`` on three nets inside the
+PRE interlock. In the whole ``.ci/run`` of the commit "Switch network layout
+document" it found none at slow_cold even so ("Transient op failed, timestep
+too small"), and phasegen_gap and phasegen_pd had no value there. Both
+supplies, PD_ANA and PRE now rise from zero in 100 ns, so the run starts from
+power-down as the chip does, and the ``.nodeset`` is gone.
+
+Extractions with merged fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes every finger as a device, and the redrawn OTA's extraction holds
+223 transistors against 48 in its schematic, dummies included.
+``chemcap/reduce.py`` merges fingers in parallel (same model, length, gate,
+bulk and drain and source nets) into one multi-finger device, adding widths
+and junction areas, leaves out devices and MIM units whose terminals sit on
+one net, and keeps every wiring capacitor. ``make layout`` writes it into
+``build/reduced/``: the OTA goes from 223 to 44 transistors, swnet from 26 to
+20 and tnh from 26 to 10 (16 shorted MIM units left out). The channel
+configuration simulates the OTA from this netlist; signoff's LVS and its
+check that the netlist keeps at least half of Magic's capacitance judge it.
+
+With all three reduced extractions in a copy of the offset deck at tt, the
+Newton iterations per time point rose from about 8 to 19 after 6 us, and the
+run had not reached the 15.8 us sample after 34 minutes of processor time,
+against 170 s with swnet and tnh schematic. The cause was not found, so swnet
+and tnh stay schematic in the channel benches (``signoff/pending``,
+extracted_signal_path).

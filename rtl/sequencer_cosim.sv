@@ -18,9 +18,14 @@ module sequencer_cosim (
   logic [1:0] start = 2'd0;
 
   // Power-on reset
-  // d_cosim sets the pins before any process runs, so an asynchronous clear
-  // that is already active at time 0 is never seen as an edge and the flops
-  // stay unknown. The sequencer is therefore held in reset from 1 ps to 2 ps.
+  // Under Icarus, d_cosim sets the pins before any process runs, so an
+  // asynchronous clear that is already active at time 0 is never seen as an
+  // edge and the flops stay unknown; the sequencer is therefore held in reset
+  // from 1 ps to 2 ps. make rtl builds this top with Verilator, which runs
+  // without timing: it drops the delays with a warning, so the block sets
+  // start to 2 at once and the pins pass straight through. Its two-state
+  // flops start at zero, and every channel bench starts with RST_N low,
+  // which sets them to their reset state.
   initial begin
     #1ps start = 2'd1;
     #1ps start = 2'd2;

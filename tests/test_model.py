@@ -159,18 +159,9 @@ def test_ngspice_errors_are_found():
     assert model_bench.ngspice_errors("Doing analysis at TEMP = 27\nNo. of Data Rows : 61\n") == []
 
 
-def test_short_cosim_reversal_is_a_note_and_a_long_one_an_error():
-    short = "Error: time reversal (5.12571e-06->5.125701667e-06) in Icarus Shim VPI!\n"
-    assert model_bench.ngspice_errors(short) == []
-    assert model_bench.cosim_reversal(short) == pytest.approx(8.333e-12, rel=1e-3, abs=0)
-    long = "Error: time reversal (5.1257e-06->5.1255e-06) in Icarus Shim VPI!\n"
-    assert len(model_bench.ngspice_errors(long)) == 1
-    # a step forward reported as a reversal is not a short step back
-    ahead = "Error: time reversal (5.1255e-06->5.12551e-06) in Icarus Shim VPI!\n"
-    assert len(model_bench.ngspice_errors(ahead)) == 1
-    garbled = "Error: time reversal (5.1257e-06 to 5.1255e-06) in Icarus Shim VPI!\n"
-    assert len(model_bench.ngspice_errors(garbled)) == 1
-    assert len(model_bench.ngspice_errors(short + long)) == 1
+def test_cosim_time_reversal_is_an_error():
+    line = "Error: time reversal (5.12571e-06->5.125701667e-06) in Icarus Shim VPI!\n"
+    assert model_bench.ngspice_errors(line) == [line.strip()]
 
 
 def test_offset_devices_by_their_nets():

@@ -114,8 +114,10 @@ planted fault about five minutes at the end.
 
 ## Setup and run
 
-The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog, Magic, Netgen, KLayout, OpenROAD with Yosys and the stock flow under
+The project needs ngspice with the IHP SG13G2 kit under `$PDK_ROOT`,
+Verilator and g++ (ngspice's `vlnggen` builds the sequencer for the channel
+benches' d_cosim), Icarus Verilog (the logic benches), Magic, Netgen,
+KLayout, OpenROAD with Yosys and the stock flow under
 `$FLOW_HOME`, Python 3, and `signoff`, the project's sign-off tool. Only a
 last line of SIGNOFF PASS from `signoff run` is signed off.
 
@@ -143,8 +145,8 @@ in a few seconds. `make` alone lists every target. Other targets:
 | `make layout`, `make layout-png` | every drawn cell from `layout/CELL.tcl` into `build/layout/CELL.gds`, and `doc/ota_layout.png` |
 | `make crossings` | the block benches at the crossed corners (`CROSSING_JOBS=8` for 8 cores) |
 
-`.ci/run` installs make, patch and the Python packages, and checks that
-ngspice, Icarus, Magic, Netgen, KLayout, OpenROAD, Yosys and `signoff` are
-installed (it cannot install those). It then builds, draws the three cells,
+`.ci/run` installs make, patch, g++ and the Python packages, and checks that
+ngspice, Icarus, Verilator, Magic, Netgen, KLayout, OpenROAD, Yosys and
+`signoff` are installed (it cannot install those). It then builds, draws the three cells,
 runs the tests and runs `signoff run` whole on every configuration in
 `signoff/`, and prints the core time of the run from its run folders.

@@ -20,7 +20,15 @@ RHOLD holdsrc hold 1k
 
 * cells: the sensing electrode steps once per conversion, early in auto-zero
 .param tstep=5.6u
-Csense cells 0 c='25f + (time < tstep ? -25f : time < tstep+10u ? -12.5f : time < tstep+20u ? 0 : time < tstep+30u ? 12.5f : time < tstep+40u ? 25f : -25f)'
+* The cell is 25 fF fixed and a 25 fF unit whose far plate follows the cell node by
+* (1 - weight), so the unit adds weight times 25 fF. The weight steps through a PWL
+* source with 1 ns edges, which the time step control sees. (A capacitor whose value is
+* an expression in time had made every run with the drawn switch network crawl.)
+Vweight weight 0 pwl(0 -1 {tstep} -1 {tstep+1n} -0.5 {tstep+10u} -0.5 {tstep+10u+1n} 0
++ {tstep+20u} 0 {tstep+20u+1n} 0.5 {tstep+30u} 0.5 {tstep+30u+1n} 1 {tstep+40u} 1 {tstep+40u+1n} -1)
+Csense cells 0 25f
+Cunit cells unit 25f
+Bunit unit 0 v = (1 - v(weight))*v(cells)
 Cref cellr 0 25f
 
 Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed

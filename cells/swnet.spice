@@ -10,7 +10,7 @@ XPRE_P ELS P1DB VPRE VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 * 9 kohm at slow_cold, 3 ns on the electrode
 XSH_P ELS P2 XP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 * C_b, 25 units. A unit is 9.5 fF drawn; the layout adds about 0.35 fF of fringe
-* to XP, so C_b and Cf extract near 246 fF and 60 fF.
+* to XP, so C_b extracts near 246 fF.
 XCB_P1 XP BP cap_cmim w=2.47u l=2.47u
 XCB_P2 XP BP cap_cmim w=2.47u l=2.47u
 XCB_P3 XP BP cap_cmim w=2.47u l=2.47u
@@ -41,13 +41,15 @@ XBHN_P BP P1D VBH VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XBHP_P BP P1DB VBH VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * 3 kohm, near the electrode time constant
 XBL_P BP P2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Cf, 6 units
-XCF_P1 XP FP cap_cmim w=2.47u l=2.47u
-XCF_P2 XP FP cap_cmim w=2.47u l=2.47u
-XCF_P3 XP FP cap_cmim w=2.47u l=2.47u
-XCF_P4 XP FP cap_cmim w=2.47u l=2.47u
-XCF_P5 XP FP cap_cmim w=2.47u l=2.47u
-XCF_P6 XP FP cap_cmim w=2.47u l=2.47u
+* Cf, 6 units of 2.39 um (8.96 fF drawn), trimmed from the C_b unit of 2.47 um: with
+* swnet and tnh extracted, 2.47 um units read 9.44 mV/fF at tt, 5.6% under the nominal
+* 10 mV/fF (1.1 fF from XP to ON beside Cf, the T&H's bottom-plate loss)
+XCF_P1 XP FP cap_cmim w=2.39u l=2.39u
+XCF_P2 XP FP cap_cmim w=2.39u l=2.39u
+XCF_P3 XP FP cap_cmim w=2.39u l=2.39u
+XCF_P4 XP FP cap_cmim w=2.39u l=2.39u
+XCF_P5 XP FP cap_cmim w=2.39u l=2.39u
+XCF_P6 XP FP cap_cmim w=2.39u l=2.39u
 * reset to VOCM, a few ns on Cf
 XFRN_P FP P1D VOCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XFRP_P FP P1DB VOCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1
@@ -91,12 +93,12 @@ XBHN_N BN P1D VBH VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XBHP_N BN P1DB VBH VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XBL_N BN P2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Cf
-XCF_N1 XN FN cap_cmim w=2.47u l=2.47u
-XCF_N2 XN FN cap_cmim w=2.47u l=2.47u
-XCF_N3 XN FN cap_cmim w=2.47u l=2.47u
-XCF_N4 XN FN cap_cmim w=2.47u l=2.47u
-XCF_N5 XN FN cap_cmim w=2.47u l=2.47u
-XCF_N6 XN FN cap_cmim w=2.47u l=2.47u
+XCF_N1 XN FN cap_cmim w=2.39u l=2.39u
+XCF_N2 XN FN cap_cmim w=2.39u l=2.39u
+XCF_N3 XN FN cap_cmim w=2.39u l=2.39u
+XCF_N4 XN FN cap_cmim w=2.39u l=2.39u
+XCF_N5 XN FN cap_cmim w=2.39u l=2.39u
+XCF_N6 XN FN cap_cmim w=2.39u l=2.39u
 XFRN_N FN P1D VOCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XFRP_N FN P1DB VOCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XFON_N FN P2 OP VSSA sg13_lv_nmos w=1u l=0.13u ng=2

@@ -1007,9 +1007,11 @@ swnet, tnh (OTA schematic)                      36 s
 
 The extractions list every finger and every unit capacitor as a device of its
 own, and the redrawn OTA has dummies at the end of every row. The OTA's
-extraction costs the most. We kept every sample, corner and row, so the core
-time of the whole run exceeds the 150 core-minutes that we aimed at (the
-figure of the run is in the README and in ``signoff/pending``).
+extraction costs the most in these first 4 us. Fingers merged into one
+device each, and the deck's cell built from linear parts, later brought an
+offset run with all three blocks extracted to about a minute ("Extractions
+with merged fingers" and "Channel runs with the drawn switch network crawled"
+below).
 
 Drawn T&H
 ---------
@@ -1100,8 +1102,9 @@ steps``). With the switch network drawn as well, the runs at tt, slow_cold
 and fast_hot each stopped at signoff's 30 minute limit after about 22 minutes
 of processor time, on a machine that carried three other sign-off jobs. The
 cost of each extraction is in "Channel runs with three drawn blocks" above.
-Until the steps bench gets a longer limit or a lighter netlist, the channel
-has no gain figure with all three blocks drawn.
+The cause was the deck's cell, a capacitor whose value was an expression in
+time, and not the extraction (below, "Channel runs with the drawn switch
+network crawled").
 
 Droop printed in mV
 ~~~~~~~~~~~~~~~~~~~
@@ -1182,9 +1185,46 @@ one net, and keeps every wiring capacitor. ``make layout`` writes it into
 configuration simulates the OTA from this netlist; signoff's LVS and its
 check that the netlist keeps at least half of Magic's capacitance judge it.
 
+Channel runs with the drawn switch network crawled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 With all three reduced extractions in a copy of the offset deck at tt, the
 Newton iterations per time point rose from about 8 to 19 after 6 us, and the
 run had not reached the 15.8 us sample after 34 minutes of processor time,
-against 170 s with swnet and tnh schematic. The cause was not found, so swnet
-and tnh stay schematic in the channel benches (``signoff/pending``,
-extracted_signal_path).
+against 170 s with swnet and tnh schematic. Copies of the deck cut at 9 us
+(``signoff sim signoff/chemcap.toml offset --corner tt --samples 0`` on copies
+of the project, then ngspice on copies of its run folder with parts of the
+swnet extraction taken out) found the cause:
+
+=====================================================  ===================
+swnet in the deck, to 9 us                              processor time
+=====================================================  ===================
+swnet and tnh schematic (OTA reduced)                   76 s
+tnh reduced, swnet schematic                            71 s
+swnet reduced                                           not done in 9 min
+swnet reduced without its wiring capacitors             53 s
+swnet reduced, wiring capacitors on clock lines only    50 s
+swnet reduced, the 10 wiring capacitors on ELS, ELR     not done in 5.5 min
+the same with the cell a constant 25 fF                 37 s
+=====================================================  ===================
+
+The decks stepped the cell difference with a capacitor whose value was an
+expression in time (``c='25f + (time < 5.6u ? 25f : 0)'``). ngspice builds
+such a capacitor from behavioural sources, and once about 1 fF of wiring
+joined the electrode to the summing node, the OTA output and VPRE, the
+Newton iterations of every later step grew. The offset, steps and model decks
+now build the cell from linear parts: 25 fF fixed, and a 25 fF unit whose far
+plate a source holds at (1 - weight) times the cell node, with the weight a
+PWL source with 1 ns edges. The offset deck at tt on the nominal sample, 15.8
+us:
+
+===========================================  ==============  ==============
+Deck                                         offset (fF)     processor time
+===========================================  ==============  ==============
+OTA reduced, cell as an expression           0.00198         87 s
+OTA reduced, cell from linear parts          0.00199         56 s
+OTA, swnet and tnh reduced, linear parts     -0.30257        60 s
+===========================================  ==============  ==============
+
+The channel configuration now simulates the OTA, swnet and tnh from their
+reduced extractions.

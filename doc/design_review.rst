@@ -315,8 +315,10 @@ run in every CI run.
        about 5% low.
      - The noise deck measures the shift at the same corner on a copy of the
        core switched from auto-zero to amplify, and the post refers every
-       term by the step less that shift.
-     - ``noise`` bench (row noise); ``tests/test_post.py``
+       term by the step less that shift, which it also prints.
+     - ``noise`` bench (rows noise and summing_shift, the shift within
+       +/-90 mV); the fault ``tests/faults/baseline_cap_decade.patch``,
+       aimed at summing_shift; ``tests/test_post.py``
    * - 6
      - OTA layout. The folding nodes were unbalanced (85.6 fF on FN against
        105.4 fF on FP), and the SA clock coupled 5.86 fF onto FP and nothing

@@ -19,14 +19,15 @@ set bottom_switches {
 }
 set mirror {XP XN ON OP ELS ELR BP BN FP FN}
 
-# Capacitor array: one unit for all four groups. The groups keep their own unit
-# size here only so that each matches its instances in the schematic.
+# Capacitor array: one pitch for all four groups, set by the largest unit. Cf's units
+# are trimmed to 2.39 um for the channel's nominal gain (cells/swnet.spice), and sit
+# centred in the same cells as C_b's 2.47 um units and the dummies.
 # group top bottom units w l
 set groups {
     BP XP BP 25 2.47 2.47
-    FP XP FP 6  2.47 2.47
+    FP XP FP 6  2.39 2.39
     BN XN BN 25 2.47 2.47
-    FN XN FN 6  2.47 2.47
+    FN XN FN 6  2.39 2.39
 }
 # Core rows from the top, each under one summing node; B baseline, F feedback,
 # D dummy. Each F group sums to the centre, and so would each B group but for

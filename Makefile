@@ -19,7 +19,7 @@ VERILATOR_BUILD = $(RTL_BUILD)/verilator
 LOGIC_VVP = $(RTL_BUILD)/sequencer_tb.vvp
 RESET_VVP = $(RTL_BUILD)/sequencer_reset_tb.vvp
 
-TARGETS = help rtl logic-bench flow flow-bench test sim signoff records layout layout-png datasheet crossings clean
+TARGETS = help rtl logic-bench flow flow-bench test sim signoff records gds layout layout-png datasheet crossings clean
 
 # Folders that are no target, which make would otherwise call up to date
 FOLDERS = benches cells chemcap doc
@@ -31,8 +31,9 @@ FOLDERS = benches cells chemcap doc
 help:
 	@echo "make targets:"
 	@echo "  rtl          sequencer for d_cosim (build/rtl), needed by every channel bench"
-	@echo "  layout       every drawn cell from layout/CELL.tcl into build/layout/CELL.gds, and its"
-	@echo "               extraction with merged fingers into build/reduced/CELL.spice"
+	@echo "  gds          every drawn cell from layout/CELL.tcl into build/layout/CELL.gds"
+	@echo "  layout       gds, then each cell's extraction with merged fingers into"
+	@echo "               build/reduced/CELL.spice (the netlists that the channel benches simulate)"
 	@echo "  test         Python tests (pytest)"
 	@echo "  sim          one bench at one corner, e.g. make sim BENCH=steps CORNER=tt"
 	@echo "  signoff      signoff run of every configuration in signoff/, as CI runs it"
@@ -146,10 +147,10 @@ LAYOUT_GDS = $(BUILD)/layout/ota.gds
 LAYOUT_PNG = doc/ota_layout.png
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-layout:
+# gds draws only. A layout fault that LVS must refuse is built with make gds, so that
+# signoff's own LVS, and not the extraction of make layout, is what refuses it.
+gds:
 	@command -v $(MAGIC) >/dev/null 2>&1 || { echo "make: $(MAGIC) not found, Magic is needed" >&2; exit 1; }
-	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed, its extraction is needed" >&2; exit 1; }
-	@mkdir -p $(BUILD)/reduced
 	@test -f "$(MAGICRC)" || { echo "make: $(MAGICRC) not found, set PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(BUILD)/layout
 	@for cell in $(LAYOUT_CELLS); do \
@@ -159,6 +160,12 @@ layout:
 			|| { cat $(BUILD)/layout/$$cell.log >&2; exit 1; }; \
 		test -s $(BUILD)/layout/$$cell.gds \
 			|| { cat $(BUILD)/layout/$$cell.log >&2; echo "make: Magic wrote no $(BUILD)/layout/$$cell.gds" >&2; exit 1; }; \
+	done
+
+layout: gds
+	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed, its extraction is needed" >&2; exit 1; }
+	@mkdir -p $(BUILD)/reduced
+	@for cell in $(LAYOUT_CELLS); do \
 		rm -f $(BUILD)/extracted/$$cell.spice $(BUILD)/reduced/$$cell.spice; \
 		echo "signoff extract signoff/$$cell.toml $$cell"; \
 		signoff extract signoff/$$cell.toml $$cell > $(BUILD)/layout/$$cell.extract.log 2>&1 \

@@ -261,11 +261,11 @@ to VCMB. The T&H keeps its last sample through power-down, but VALID is low
 and the output must not be read. On release the sequence above runs and VALID rises with the
 first good sample.
 
-The figures come from the steps and wake benches of the whole ``.ci/run`` on a
-fresh clone of main at the commit "Design review: the offset deck's gain
-comes from its wake-up conversion". They are transistor-level runs with the OTA extracted from its
-layout and the other blocks from their schematics, one run per corner and no
-mismatch.
+The figures come from the steps, wake and startup benches of the whole
+``.ci/run`` named under `Electrical characteristics`_. They are
+transistor-level runs with the OTA, the switch network and the T&H extracted
+from their layouts and the bias and the phase generator from their
+schematics, one run per corner and no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -278,15 +278,15 @@ mismatch.
      - Bench
    * - Active
      - VDDA power at 100 kS/s (uW)
-     - 121.9
-     - 79.1
-     - 193.9
+     - 125.6
+     - 81.6
+     - 199.4
      - steps
    * - Power-down
      - VDDA current, clock stopped (nA)
      - 2.8
      - 1.0
-     - 50.1
+     - 51.1
      - wake
    * - Wake-up
      - PD release to the first held sample within 1% of the final one (us)
@@ -297,7 +297,7 @@ mismatch.
    * - Wake-up
      - bias start-up to 95% of its current (us)
      - 1.34
-     - 1.47
+     - 1.48
      - 1.16
      - startup
 
@@ -312,14 +312,14 @@ The wake-up time is the same at every corner because the clock sets it. In the
 wake bench PD falls at 21.0 us and the first clock edge that sees it low comes
 0.125 us later, so the first sample is held 4.375 us after the release and is
 already within 1% of the final one. The bias reaches 95% of its current within
-1.47 us at every corner (startup bench), while the tied auto-zero cycles last
+1.48 us at every corner (startup bench), while the tied auto-zero cycles last
 until 2.125 us after the release.
 
 .. figure:: wakeup.png
 
    Wake-up at +25 fF, drawn by ``doc/plots.py`` from the wake bench of the
-   whole ``.ci/run`` at the commit named above (tt, slow_cold and fast_hot,
-   one run each, transistors with the extracted OTA). Time runs from the
+   whole ``.ci/run`` named under `Electrical characteristics`_ (tt, slow_cold and fast_hot,
+   one run each, transistors; OTA, swnet and tnh extracted). Time runs from the
    release of PD at 21 us. The dashed line is the 5 us limit. The output
    before the release is the sample held through power-down.
 
@@ -330,11 +330,15 @@ The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs
 passives and VDDD 1.08 V) and fast_hot (ff, 1.32 V, 85 C, bcs passives and
 VDDD 1.32 V). The noise bench runs at 85 C at each corner. Every figure in
 the table was printed by the whole ``.ci/run`` on a fresh clone of main at the
-commit "Design review: the offset deck's gain comes from its wake-up conversion", in
-``signoff run signoff/chemcap.toml`` and ``signoff run signoff/ota.toml``. In
-the channel benches the OTA is simulated from its extracted layout and the
-other blocks from their schematics. signoff's own table calls these figures
-"schematic", because only one block is drawn.
+commit "Channel benches simulate the OTA, swnet and tnh from their reduced
+extractions; the cell steps through linear parts in place of a capacitor
+valued by an expression in time; Cf units trimmed to 2.39 um for the nominal
+gain; fault patches follow", in ``signoff run signoff/chemcap.toml`` and
+``signoff run signoff/ota.toml``. In the channel benches the OTA, the switch
+network and the T&H are simulated from their extracted layouts (parallel
+fingers merged) and the bias and the phase generator from their schematics.
+signoff's own table calls these figures "schematic", because two blocks are
+not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -348,100 +352,121 @@ other blocks from their schematics. signoff's own table calls these figures
      - Bench
    * - Gain, untrimmed (mV/fF)
      - 8.5 to 11.5
-     - 9.77
-     - 9.26
-     - 10.36
-     - transistors, extracted OTA
+     - 10.03
+     - 9.57
+     - 10.51
+     - transistors; OTA, swnet and tnh extracted
      - steps
    * - Largest error of a step read at 10 mV/fF (fF)
      - at most 2.0, tt only
-     - 1.12
+     - 0.82
      - not judged
      - not judged
-     - transistors, extracted OTA
+     - transistors; OTA, swnet and tnh extracted
      - steps
    * - Largest residual of a step from the fitted line (fF)
      - at most 0.5
-     - 0.283
-     - 0.255
-     - 0.316
-     - transistors, extracted OTA
+     - 0.282
+     - 0.241
+     - 0.319
+     - transistors; OTA, swnet and tnh extracted
      - steps
    * - Input-referred noise at 85 C (fF rms)
      - at most 0.2
-     - 0.181
+     - 0.188
      - 0.184
-     - 0.178
-     - estimate from .noise and sampled kT/C, transistors, extracted OTA
+     - 0.196
+     - estimate from .noise and sampled kT/C, transistors; OTA, swnet and tnh extracted
+     - noise
+   * - Summing-node shift, auto-zero to amplify, 85 C (mV)
+     - -90 to +90
+     - +6.3
+     - -17.3
+     - +32.6
+     - transistors; OTA, swnet and tnh extracted
      - noise
    * - Offset after auto-zero, mean +/- 3 sigma of 30 samples (fF)
      - -2.5 to +2.5
-     - -1.66 to +1.52
+     - -1.87 to +1.22
      - not run
      - not run
-     - transistors, extracted OTA, mismatch
+     - transistors; OTA, swnet and tnh extracted, mismatch
      - offset
    * - PSRR at 1 MHz in amplify, worst to best of 10 samples (dB)
      - at least 45
-     - 54.8 to 61.3
-     - 59.2 to 68.7
-     - 52.5 to 56.6
-     - transistors, extracted OTA, mismatch
+     - 53.5 to 59.8
+     - 55.4 to 65.8
+     - 50.6 to 56.5
+     - transistors; OTA, swnet and tnh extracted, mismatch
      - psrr
    * - PSRR at 1 MHz, stretch, samples below the limit
      - at least 55
-     - 1 of 10
+     - 3 of 10
      - 0 of 10
-     - 6 of 10
-     - transistors, extracted OTA, mismatch
+     - 9 of 10
+     - transistors; OTA, swnet and tnh extracted, mismatch
      - psrr
    * - Wake-up to within 1% (us)
      - at most 5
      - 4.375
      - 4.375
      - 4.375
-     - transistors, extracted OTA
+     - transistors; OTA, swnet and tnh extracted
      - wake
    * - Power-down current of VDDA, clock stopped (nA)
      - at most 100
      - 2.8
      - 1.0
-     - 50.1
-     - transistors, extracted OTA
+     - 51.1
+     - transistors; OTA, swnet and tnh extracted
      - wake
    * - Active power (uW)
      - at most 240, tt only
-     - 121.9
+     - 125.6
      - not judged
      - not judged
-     - transistors, extracted OTA
+     - transistors; OTA, swnet and tnh extracted
      - steps
-   * - Phase margin, differential loop (deg)
+   * - Phase margin, differential loop, worst of auto-zero and amplify (deg)
      - at least 60
-     - 84.7
-     - 92.1
-     - 78.6
-     - transistors, extracted OTA
+     - 74.4
+     - 74.3
+     - 71.5
+     - transistors; OTA, swnet and tnh extracted
      - stability
-   * - Phase margin, common-mode loop (deg)
+   * - Phase margin, common-mode loop, worst of auto-zero, amplify and amplify with the T&H holding (deg)
      - at least 45
-     - 79.5
-     - 60.4
      - 78.8
-     - transistors, extracted OTA
+     - 69.4
+     - 79.5
+     - transistors; OTA, swnet and tnh extracted
      - stability
    * - Bias start-up (us)
      - at most 2
      - 1.34
-     - 1.47
+     - 1.48
      - 1.16
-     - transistors, extracted OTA
+     - transistors; OTA, swnet and tnh extracted
      - startup
+   * - Smallest non-overlap gap of the phase drives (ns)
+     - at least 0.3
+     - 1.207
+     - 1.886
+     - 0.933
+     - phase generator schematic with its switch and T&H loads
+     - phasegen_tr
+   * - Power-down current of the phase generator (nA)
+     - at most 40
+     - 1.8
+     - 0.5
+     - 28.0
+     - phase generator schematic with its switch and T&H loads
+     - phasegen_tr
    * - OTA open-loop gain at 10 Hz (dB)
      - at least 70
-     - 77.6
-     - 76.5
-     - 75.5
+     - 78.7
+     - 79.1
+     - 74.7
      - extracted OTA alone, bias schematic as fixture
      - ota_ol
    * - Sequencer bench failures, unknown outputs after reset
@@ -453,16 +478,23 @@ other blocks from their schematics. signoff's own table calls these figures
      - logic
    * - Model gain against the transistor gain (%)
      - -2 to +2
-     - -0.26
-     - -0.07
-     - -0.54
-     - model, against two transistor conversions with the extracted OTA
+     - -0.60
+     - -0.30
+     - -0.79
+     - model, against two transistor conversions, transistors; OTA, swnet and tnh extracted
+     - model
+   * - The model's own gain (mV/fF)
+     - 8.5 to 11.5
+     - 9.94
+     - 9.50
+     - 10.42
+     - model
      - model
    * - Nonlinearity over -25 to +25 fF, stretch (% of the 50 fF span)
      - at most 0.5
-     - 0.68
-     - 0.65
-     - 0.72
+     - 0.67
+     - 0.64
+     - 0.70
      - model
      - model
    * - Worst setup and hold slack of the routed sequencer, slow and fast Liberty, 5% derate (ns)
@@ -480,13 +512,13 @@ other blocks from their schematics. signoff's own table calls these figures
      - OpenROAD flow
      - flow
 
-Every binding row is met. Two stretch rows are not. PSRR misses 55 dB in 7 of
-the 30 samples, the worst at 52.5 dB (fast_hot sample 8). The trials in
+Every binding row is met. Two stretch rows are not. PSRR misses 55 dB in 12
+of the 30 samples, the worst at 50.6 dB (fast_hot sample 7). The trials in
 ``doc/design_notes.rst`` show that most of the remaining supply error comes
 through VBP, which follows VDDA at 1 MHz only as closely as its 20 pF of
-decoupling allows. The nonlinearity on the model is 0.65 to 0.72% of the span
+decoupling allows. The nonlinearity on the model is 0.64 to 0.70% of the span
 against 0.5%, which is the bow described under `Model figures`_. The noise row
-holds with less than 10% margin at every corner.
+holds with 2% margin at fast_hot, its worst corner.
 
 Model figures
 -------------
@@ -494,12 +526,13 @@ Model figures
 The Python model (``doc/model.rst``) takes its parameters from block runs at
 the same corner and gives the records that are too long for CI. Its gain is
 compared with two transistor conversions of the channel in the model bench of
-the sign-off (row model_gain, within 2%), and agrees within 0.54% at every
+the sign-off (row model_gain, within 2%), and agrees within 0.79% at every
 corner in the run named above. The transfer curve, the noise budget by term
 and PSRR over frequency come from ``make records``, which runs the same bench
 and writes ``build/records/CORNER/`` for each corner. The figures below were
 drawn by ``make datasheet`` from those records, made by ``make records`` in
-the clone of that run, and from the run's own waveforms.
+the clone of that run (its model bench printed the same figures as the
+sign-off's), and from the run's own waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -509,66 +542,67 @@ the clone of that run, and from the run's own waveforms.
      - slow_cold
      - fast_hot
    * - Gain, two-point slope over -25 to +25 fF (mV/fF)
-     - 9.72
-     - 9.22
-     - 10.29
+     - 9.94
+     - 9.50
+     - 10.42
    * - Transistor gain of the same bench (mV/fF)
-     - 9.75
-     - 9.23
-     - 10.35
+     - 10.00
+     - 9.52
+     - 10.50
    * - Summing-node shift at zero difference (mV)
-     - +0.4
-     - -25.2
-     - +29.3
+     - +7.7
+     - -15.5
+     - +33.3
    * - Nonlinearity, largest residual from the fitted line (% of 50 fF)
-     - 0.68
-     - 0.65
-     - 0.72
+     - 0.67
+     - 0.64
+     - 0.70
    * - Offset after auto-zero, 1 sigma (fF)
-     - 0.57
-     - 0.59
-     - 0.54
+     - 0.50
+     - 0.52
+     - 0.48
    * - Noise at 85 C: electrode, frozen, amplify, T&H (fF rms)
-     - 0.087, 0.164, 0.050, 0.006
-     - 0.087, 0.162, 0.054, 0.006
-     - 0.087, 0.166, 0.047, 0.006
+     - 0.088, 0.154, 0.050, 0.006
+     - 0.088, 0.153, 0.051, 0.006
+     - 0.088, 0.156, 0.050, 0.006
    * - Noise at 85 C, total (fF rms)
-     - 0.192
-     - 0.192
-     - 0.193
+     - 0.184
+     - 0.184
+     - 0.186
    * - PSRR at 1 MHz (dB)
-     - 56.5
-     - 56.7
-     - 54.9
+     - 54.3
+     - 55.0
+     - 52.4
 
-The model's 1-sigma offset of about 0.57 fF agrees with the 30 offset samples
-at tt (-1.66 to +1.52 fF as mean +/- 3 sigma, about 0.53 fF a sigma). Its noise
-lies 4 to 9% above the noise bench, mostly in the amplify term. Its PSRR at
-1 MHz lies within the spread of the ten psrr samples at tt and fast_hot and
-below all of them at slow_cold, where the cause has not been found
-(``doc/model.rst``).
+The model's 1-sigma offset of about 0.50 fF agrees with the 30 offset samples
+at tt (-1.87 to +1.22 fF as mean +/- 3 sigma, about 0.52 fF a sigma). Its
+noise lies 2% above the noise bench at tt and 5% below it at fast_hot. Its
+PSRR at 1 MHz lies within the spread of the ten psrr samples at tt and
+fast_hot and below all of them at slow_cold, where the cause has not been
+found (``doc/model.rst``).
 
 .. figure:: transfer.png
 
    Transfer and residual from the fitted line over -25 to +25 fF. The lines
    come from the model (``make records``) at tt, slow_cold and fast_hot. The
    points are the six conversions of the steps bench at each corner
-   (transistors with the extracted OTA), with their residuals from their own
-   fitted line.
+   (transistors; OTA, swnet and tnh extracted), with their residuals from
+   their own fitted line.
 
 The staircase reads -25, -12.5, 0, +12.5, +25 and -25 fF again. Its two
 readings at -25 fF agree within 0.2 fF at every corner, although the second
 follows a full-scale step the other way, and the first is the wake-up
 conversion. The bow of the residual is what the
 gain budget of the architecture expects from the part of the summing-node
-shift that moves with the cell difference (about 0.25 fF).
+shift that moves with the cell difference (0.32 to 0.35 fF at the ends of
+the span on the model).
 
 .. figure:: psrr.png
 
    Differential PSRR in the amplify phase. The lines come from the model
    (``make records``) at the three corners. The points at 1 MHz are the ten
-   mismatch samples of the psrr bench at each corner (transistors with the
-   extracted OTA), the worst marked, with the 45 dB limit and the 55 dB
+   mismatch samples of the psrr bench at each corner (transistors; OTA,
+   swnet and tnh extracted), the worst marked, with the 45 dB limit and the 55 dB
    stretch.
 
 .. figure:: noise_budget.png
@@ -576,22 +610,31 @@ shift that moves with the cell difference (about 0.25 fF).
    Input-referred noise by term from the model (``make records``) at the
    three corners, against the 0.2 fF limit. The diamonds are the noise
    bench's totals at 85 C (an estimate from .noise and sampled kT/C,
-   transistors with the extracted OTA).
+   transistors; OTA, swnet and tnh extracted).
 
 OTA layout
 ----------
 
 .. figure:: ota_layout.png
 
-   The OTA layout (26,922 um2), rendered by ``make layout-png`` from
+   The OTA layout, rendered by ``make layout-png`` from
    ``build/layout/ota.gds``.
 
-The OTA is drawn in Magic from the kit's device generators, with a
-common-centroid input pair and a 4 x 4 CMFB capacitor array with dummies. In
-``signoff run signoff/ota.toml`` of the same CI run it has no KLayout DRC
-error and an LVS match, and every channel bench simulates its capacitance-only
-extraction (754 fF of wiring). ``doc/ota_layout.rst`` describes the floorplan
-and the wiring.
+The OTA, the switch network and the T&H are drawn in Magic from the kit's
+device generators (``doc/ota_layout.rst``, ``doc/swnet_layout.rst``,
+``doc/tnh_layout.rst``). In ``signoff run`` of ``signoff/ota.toml``,
+``signoff/swnet.toml`` and ``signoff/tnh.toml`` of the same CI run each has
+no KLayout DRC error and an LVS match, and every channel bench simulates the
+three capacitance-only extractions with parallel fingers merged:
+
+=======  ===========  ==============
+Block    Area (um2)   Wiring (fF)
+=======  ===========  ==============
+ota      38,390       1,632
+swnet    5,627        372
+tnh      21,910       197
+=======  ===========  ==============
+
 
 Sequencer implementation
 ------------------------
@@ -628,13 +671,17 @@ sequencer's VDDD current is not part of the power-down row, which counts VDDA.
 Open items
 ----------
 
-``signoff/pending`` holds only the two missed stretch rows, which gate nothing.
-Both configurations ended SIGNOFF PASS in the run named above. These figures
-are missed or short of margin and are stated above:
+``signoff/pending`` holds the two missed stretch rows, which gate nothing, and
+the four-channel array, which is not built. ``signoff/chemcap.toml`` and
+``signoff/swnet.toml`` ended SIGNOFF PASS in the run named above;
+``signoff/ota.toml`` and ``signoff/tnh.toml`` passed every check there but
+their planted LVS faults, whose build failed before signoff's LVS ran (the
+README says how this was mended). These figures are missed or short of
+margin and are stated above:
 
-- The PSRR stretch row (55 dB), missed by 7 of the 30 samples.
-- The nonlinearity stretch row (0.5% of the span), 0.72% worst on the model.
-- The noise row holds, but with 8% margin at worst, not the 10% that we aimed
+- The PSRR stretch row (55 dB), missed by 12 of the 30 samples.
+- The nonlinearity stretch row (0.5% of the span), 0.70% worst on the model.
+- The noise row holds with 2% margin at fast_hot, not the 10% that we aimed
   for.
 - The model's PSRR at slow_cold lies below every transistor sample, for a
   reason not found.

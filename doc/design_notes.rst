@@ -1228,3 +1228,44 @@ OTA, swnet and tnh reduced, linear parts     -0.30257        60 s
 
 The channel configuration now simulates the OTA, swnet and tnh from their
 reduced extractions.
+
+What the drawn switch network changed in the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction of swnet adds about 8 to 12 fF from each summing node to
+VSSA, 7.7 fF between XP and XN, 1.1 fF from XP to ON (and XN to OP) in the
+S_az wiring, and 20 to 24 fF between the bottom plates of C_b and Cf of a
+side (``doc/swnet_layout.rst``). The bottom plates sit on driven nodes, so
+their wiring moves no charge. The summing-node wiring does: the XP to ON
+coupling sits beside Cf, and XN's extra 4 fF to VSSA (its rows face the rows
+of dummies) is the main asymmetry. ``signoff sim signoff/chemcap.toml BENCH
+--corner CORNER``, the OTA reduced in every run:
+
+=================================  ==========  ===========  ============
+Run                                gain        function_tt  offset (tt)
+                                   (mV/fF)     (fF)         (fF)
+=================================  ==========  ===========  ============
+swnet and tnh schematic            10.068      0.639        0.0020
+swnet and tnh extracted            9.441       2.206        -0.3026
+the same, Cf units 2.39 um         10.029      0.815        not run
+=================================  ==========  ===========  ============
+
+The gain and function_tt figures are from the steps bench at tt; the offset
+is the offset deck's nominal sample at tt (``--samples 0``). With the OTA,
+swnet and tnh extracted and the 2.39 um Cf units, the noise bench at
+fast_hot, 85 C, reads 0.196 fF (row noise, at most 0.2) with a summing-node
+shift of +32.6 mV.
+
+Planted LVS faults refused by make layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the whole ``.ci/run`` named in the README, the fault checks of
+``signoff/ota.toml`` and ``signoff/tnh.toml`` failed: their faults, one input
+finger strapped to the wrong input and an open link of the hold array, were
+built with ``make layout``, which now also extracts each cell with ``signoff
+extract``. That extraction refused the layouts, so the build failed before
+signoff's LVS ran, and a failed build is no catch. ``make gds`` now draws the
+cells alone, ``make layout`` is ``make gds`` followed by the extractions, and
+both faults are built with ``make gds``. ``signoff run signoff/ota.toml --only
+faults`` and ``signoff run signoff/tnh.toml --only faults`` then caught both
+by LVS.

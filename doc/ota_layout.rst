@@ -7,8 +7,9 @@ paints the wires between them. ``make layout`` writes
 ``build/layout/ota.gds`` and ``make layout-png`` draws
 ``doc/ota_layout.png`` from it. Device sizes sit in variables at the top of
 the script, so a new tail or input pair only needs a re-run. The cell is
-148.3 x 248.1 um (36,804 um2, ``ota.area_um2`` of ``signoff run
-signoff/ota.toml``).
+148.3 x 258.8 um (38,390 um2, ``ota.area_um2`` of ``signoff run
+signoff/ota.toml`` in the whole ``.ci/run`` named in the README, with the
+2 pF output loads).
 
 Floorplan
 ---------
@@ -187,7 +188,8 @@ The largest clock coupling onto a folding node is SA onto FP, 0.0051 fF, and
 no capacitance is reported between XP or XN and OP or ON. The pairs of the
 CMFB switch row differ most, by up to 6 fF on nodes that are switched onto
 400 fF capacitors. The extraction gives 1,612 fF of wiring in all
-(``ota.wiring_fF``), against 754 fF before the guard tracks.
+(``ota.wiring_fF``), against 754 fF before the guard tracks; with the 2 pF
+output loads it is 1,632 fF (the whole ``.ci/run`` named in the README).
 
 Sign-off of the drawn OTA
 -------------------------
@@ -211,7 +213,8 @@ auto-zero margin (deg)     71.8      68.0        69.9
 =========================  ========  ==========  ==========  =========
 
 The OTA's own offset over 30 mismatch samples at tt is -2.54 to +2.70 mV as
-mean +/- 3 sigma, against +/-3 mV. At fast_hot with VDDA at 1.08 V (``signoff
+mean +/- 3 sigma, against +/-3 mV (-2.54 to +2.86 mV with the 2 pF output
+loads, in the whole ``.ci/run`` named in the README). At fast_hot with VDDA at 1.08 V (``signoff
 sim signoff/ota.toml ota_ol --corner fast_hot --at vdd=1.08``) A0 is
 70.15 dB, the auto-zero gain 72.25 dB and the cascode margin 35.0 mV.
 

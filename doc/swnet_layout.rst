@@ -55,6 +55,18 @@ instance in the schematic (``XCB_P1`` to ``XCB_P25``, ``XCF_P1`` to
 ``XCF_P6`` and the N-side ones), so that LVS, the simulations and the kit's
 mismatch model, which draws each instance apart, see the array as drawn.
 
+With the OTA, swnet and tnh all simulated from their extractions, the channel
+read 9.44 mV/fF at tt (``signoff sim signoff/chemcap.toml steps --corner tt``),
+5.6% under the nominal 10 mV/fF, and its largest reading error at the nominal
+gain was 2.21 fF against the 2.0 fF of function_tt. The T&H's bottom-plate
+loss (its factor is 0.970 extracted) and the XP to ON wiring beside Cf account
+for most of it. Cf's units are now 2.39 um squares (8.96 fF drawn) in the same
+array cells, centred where the 2.47 um units were, and the same run reads
+10.03 mV/fF with a largest error of 0.82 fF. C_b keeps its 2.47 um unit. The
+gain rests on the absolute Cf in any case, since the cell and the electrode
+are off the chip; Cf and C_b units now differ only in their share of
+perimeter, which the kit's MIM corners move alike.
+
 Common centroid
 ---------------
 
@@ -115,16 +127,16 @@ Ports
 Every port is labelled in the top cell at the cell edge, in the order of the
 subcircuit.
 
-========================  ============  =====================================
-Port                      Edge, layer   Note
-========================  ============  =====================================
-XP, XN                    top, TM2      on the spines
-ELS, ELR, VPRE, ON, OP    top, Metal4   stubs from the top channel, ON and OP on their lanes
+========================  ==============  ====================================================
+Port                      Edge, layer     Note
+========================  ==============  ====================================================
+XP, XN                    top, TM2        on the spines
+ELS, ELR, VPRE, ON, OP    top, Metal4     stubs from the top channel, ON and OP on their lanes
 P1, P1D, P1DB, P2, P2B    bottom, Metal4  stubs from the bottom phase channel
 P1B                       bottom, Metal4  no device uses it, a lone piece of metal
-VDDA, VSSA, VOCM, VBH     left, Metal3  tracks run out to the edge
-VICM                      left, Metal3  no device uses it, a lone piece of metal
-========================  ============  =====================================
+VDDA, VSSA, VOCM, VBH     left, Metal3    tracks run out to the edge
+VICM                      left, Metal3    no device uses it, a lone piece of metal
+========================  ==============  ====================================================
 
 Extraction
 ----------
@@ -165,17 +177,19 @@ error, LVS matched, the extraction, and the charge-gain row of
 phase generator and T&H schematics as the deck's fixtures. The deck shares a
 +25 fF and a -25 fF cell difference in two copies of the channel, through one
 wake-up conversion, and reads the OTA outputs 50 ns before the sample edge.
+With Cf's 2.39 um units, in the whole ``.ci/run`` named in the README:
 
-===========  =================  ==========  ===========
-Corner       Gain (mV/fF)       +25 fF (mV)  -25 fF (mV)
-===========  =================  ==========  ===========
-tt           9.48               235.0       -239.2
-slow_cold    9.03               222.3       -229.0
-fast_hot     10.03              250.5       -251.1
-===========  =================  ==========  ===========
+===========  =============  ============  ============
+Corner       Gain (mV/fF)   +25 fF (mV)   -25 fF (mV)
+===========  =============  ============  ============
+tt           10.11          250.7         -255.0
+slow_cold    9.63           237.3         -244.2
+fast_hot     10.70          267.3         -267.6
+===========  =============  ============  ============
 
-The readings lean by 2 to 4 mV towards the negative, which is 0.2 to 0.4 fF
-of offset from the XP/XN asymmetry above. The channel benches with swnet
-extracted (the OTA extracted too, the other blocks from their schematics):
-
-(channel table)
+The -25 fF readings are 0.3 to 6.9 mV larger than the +25 fF ones, an offset
+of -0.01 to -0.36 fF (half their sum over the gain, largest at slow_cold)
+from the XP/XN asymmetry above. The channel benches of the same
+run simulate swnet extracted beside the extracted OTA and T&H; their figures
+are in the README, and the offset row over 30 mismatch samples at tt reads
+-1.87 to +1.22 fF as mean +/- 3 sigma.

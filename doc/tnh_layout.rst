@@ -16,13 +16,13 @@ capacitor array fills the rest. The layout is mirrored about the vertical
 axis: the P side (ON, TOPP, OUTP) is on the left and the N side (OP, TOPN,
 OUTN) on the right, with the hold short in the middle.
 
-===== ========================================== ===============================
-Row   Devices, left to right                     Fingers
-===== ========================================== ===============================
-R1    XTIP_P, XTBP_P, XTHP, XTBP_N, XTIP_N        4 x 1.5 um, 4 x 1 um, 1 x 1 um
-R2    XTIN_P, XTBN_P, XTHN, XTBN_N, XTIN_N        2 x 1.5 um, 2 x 1 um, 1 x 0.5 um
-array 2 x 4 hold units inside a ring of 16 dummies 22.31 um units at a 28 um pitch
-===== ========================================== ===============================
+=====  ============================================  =================================
+Row    Devices, left to right                        Fingers
+=====  ============================================  =================================
+R1     XTIP_P, XTBP_P, XTHP, XTBP_N, XTIP_N          4 x 1.5 um, 4 x 1 um, 1 x 1 um
+R2     XTIN_P, XTBN_P, XTHN, XTBN_N, XTIN_N          2 x 1.5 um, 2 x 1 um, 1 x 0.5 um
+array  2 x 4 hold units inside a ring of 16 dummies  22.31 um units at a 28 um pitch
+=====  ============================================  =================================
 
 Each 3 pF hold capacitor is split into four 22.31 um units (750 fF each, so
 the four give the 3.00 pF of the single 44.67 um plate they replace, perimeter

@@ -44,7 +44,7 @@ def test_post_rejects_missing_folder(tmp_path):
 def test_plain_make_lists_the_targets():
     result = make()
     assert result.returncode == 0
-    for target in ("rtl", "layout", "test", "sim", "signoff", "datasheet"):
+    for target in ("rtl", "gds", "layout", "test", "sim", "signoff", "datasheet"):
         assert f"  {target} " in result.stdout
 
 

@@ -675,8 +675,10 @@ Open items
 the four-channel array, which is not built. ``signoff/chemcap.toml`` and
 ``signoff/swnet.toml`` ended SIGNOFF PASS in the run named above;
 ``signoff/ota.toml`` and ``signoff/tnh.toml`` passed every check there but
-their planted LVS faults, whose build failed before signoff's LVS ran (the
-README says how this was mended). These figures are missed or short of
+their planted LVS faults, whose build failed before signoff's LVS ran. With
+those faults built by ``make gds``, the whole ``.ci/run`` of the next commit
+(named in the README) printed the same figures, and all four configurations
+ended SIGNOFF PASS. These figures are missed or short of
 margin and are stated above:
 
 - The PSRR stretch row (55 dB), missed by 12 of the 30 samples.

@@ -1268,4 +1268,4 @@ signoff's LVS ran, and a failed build is no catch. ``make gds`` now draws the
 cells alone, ``make layout`` is ``make gds`` followed by the extractions, and
 both faults are built with ``make gds``. ``signoff run signoff/ota.toml --only
 faults`` and ``signoff run signoff/tnh.toml --only faults`` then caught both
-by LVS.
+by LVS, and so did the whole ``.ci/run`` of the next commit.

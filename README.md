@@ -46,10 +46,13 @@ at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
 `signoff/ota.toml` and `signoff/tnh.toml` passed every check but their fault
 check: `make layout`, their faults' build, now also extracts, and its
 extraction refused the planted LVS faults before signoff's LVS could. Their
-faults are now built with `make gds`, which only draws, and `signoff run
-signoff/ota.toml --only faults` and the same for `signoff/tnh.toml` then
-caught both. The clone had no lock folder beside it, so the lock check printed
-N/A.
+faults are now built with `make gds`, which only draws. The whole `.ci/run`
+on a fresh clone at the next commit, "Layout faults that LVS must refuse are
+built with make gds (draw only); README, datasheet, layout documents and notes
+from the whole run with the OTA, swnet and tnh extracted; pending list of this
+revision", printed the same figure for every row, and all four
+configurations ended SIGNOFF PASS. The clones had no lock folder beside them,
+so the lock check printed N/A.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -108,10 +111,11 @@ The planted faults:
 | `tests/faults/pair_finger_gate.patch` | one input-pair finger strapped to the other input | LVS of the OTA |
 | `tests/faults/tnh_crossing_open.patch` | the N bottom-plate link of the hold array left open | LVS of the T&H |
 
-The whole `.ci/run` took 904 s on 8 cores, and the run folders add up to 97.0
-core-minutes (chemcap 88.2, ota 4.4, swnet 1.7, tnh 2.7), printed at the end
-of the run by `python3 -m chemcap.core_time`. The longest single run was the
-steps bench at slow_cold, 2.9 minutes.
+The whole `.ci/run` of the second commit named above took 931 s on 8 cores,
+and its run folders add up to 98.4 core-minutes (chemcap 89.9, ota 4.1, swnet
+1.7, tnh 2.7), printed at the end of the run by `python3 -m
+chemcap.core_time`. The longest single run was the steps bench at slow_cold,
+2.7 minutes. The run of the first commit took 904 s and 97.0 core-minutes.
 
 The crossings of the corners (slow and cold, fast and hot at 1.08 V, passives
 against transistors, VDDD against VDDA) are run by `make crossings` outside

@@ -66,10 +66,8 @@ $(RTL_BUILD):
 $(SOURCES):
 	@test -f $@ || { echo "make: source $@ is missing" >&2; exit 1; }
 
-# Sequencer for d_cosim: ngspice's vlnggen script takes the RTL through Verilator into a
-# shared library. Verilator runs without timing, so the power-on reset delays of the
-# d_cosim top (there for Icarus) are dropped with their warning; its two-state
-# flops start at zero.
+# Sequencer for d_cosim: ngspice's vlnggen script takes the RTL through Verilator, run
+# without timing, into a shared library.
 VERILATOR ?= verilator
 
 rtl: $(COSIM_LIBRARY)
@@ -77,7 +75,7 @@ rtl: $(COSIM_LIBRARY)
 $(COSIM_LIBRARY): $(COSIM_TOP) $(SEQUENCER_RTL) | verilator $(RTL_BUILD)
 	@rm -rf $(VERILATOR_BUILD) && mkdir -p $(VERILATOR_BUILD)
 	@echo "ngspice vlnggen $(COSIM_TOP) $(SEQUENCER_RTL)"
-	@cd $(VERILATOR_BUILD) && ngspice -b vlnggen -- --no-timing -Wno-STMTDLY --top-module sequencer_cosim \
+	@cd $(VERILATOR_BUILD) && ngspice -b vlnggen -- --no-timing --top-module sequencer_cosim \
 		$(abspath $(COSIM_TOP)) $(abspath $(SEQUENCER_RTL)) > vlnggen.log 2>&1 < /dev/null
 	@test -s $(VERILATOR_BUILD)/.so || { cat $(VERILATOR_BUILD)/vlnggen.log >&2; echo "make: vlnggen built no library" >&2; exit 1; }
 	@mv $(VERILATOR_BUILD)/.so $@

@@ -8,6 +8,17 @@ Cwire EL 0 50f
 Relectrolyte EL CELL 1k
 .ends electrode
 
+* cell whose capacitance steps between conversions: 25 fF fixed and a 25 fF unit whose
+* far plate follows the cell node by (1 - weight), so the unit adds weight times 25 fF.
+* The deck drives WEIGHT from a PWL source with 1 ns edges, which the time step control
+* sees. (A capacitor whose value is an expression in time had made every run with the
+* drawn switch network crawl.)
+.subckt steppedcell CELL WEIGHT
+Cfixed CELL 0 25f
+Cunit CELL unit 25f
+Bunit unit 0 v = (1 - v(WEIGHT))*v(CELL)
+.ends steppedcell
+
 * references behind their source resistance and decoupling
 .subckt references VPRE VICM VOCM VBH
 Vpre pre 0 0.95

@@ -20,15 +20,10 @@ RHOLD holdsrc hold 1k
 
 * cells: the sensing electrode steps once per conversion, early in auto-zero
 .param tstep=5.6u
-* The cell is 25 fF fixed and a 25 fF unit whose far plate follows the cell node by
-* (1 - weight), so the unit adds weight times 25 fF. The weight steps through a PWL
-* source with 1 ns edges, which the time step control sees. (A capacitor whose value is
-* an expression in time had made every run with the drawn switch network crawl.)
+* weight of the cell's stepped unit (benches/parts.inc, steppedcell)
 Vweight weight 0 pwl(0 -1 {tstep} -1 {tstep+1n} -0.5 {tstep+10u} -0.5 {tstep+10u+1n} 0
 + {tstep+20u} 0 {tstep+20u+1n} 0.5 {tstep+30u} 0.5 {tstep+30u+1n} 1 {tstep+40u} 1 {tstep+40u+1n} -1)
-Csense cells 0 25f
-Cunit cells unit 25f
-Bunit unit 0 v = (1 - v(weight))*v(cells)
+Xcell cells weight steppedcell
 Cref cellr 0 25f
 
 Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed

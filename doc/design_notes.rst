@@ -1134,8 +1134,8 @@ sequencer its inputs late.
 ``make rtl`` now takes the RTL through Verilator with ngspice's ``vlnggen``
 script into ``build/rtl/sequencer.so``, which d_cosim calls at each input
 edge; it keeps no time of its own, so a step back cannot reach it. Verilator
-runs without timing, and the power-on reset of the d_cosim top (there for
-Icarus) falls away; every channel bench starts with RST_N low. The logic
+runs without timing, so the d_cosim top no longer holds its own 1 ps power-on
+reset (there for Icarus); every channel bench starts with RST_N low. The logic
 benches stay in Icarus. Runs of ``signoff sim signoff/chemcap.toml`` with the
 extracted OTA gave the same figures under both simulators:
 

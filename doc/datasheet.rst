@@ -303,10 +303,13 @@ schematics, one run per corner and no mismatch.
 
 The active power is judged at tt only (at most 240 uW). The slow_cold and
 fast_hot figures are printed by the steps bench but judged by no row. The
-power-down row (at most 100 nA) counts VDDA alone. The sequencer sits on VDDD,
-and its leakage at the fast corner comes from the routed netlist and the fast
-Liberty of the kit, written by ``make flow`` and printed by the flow bench
-(see `Sequencer implementation`_).
+power-down row (at most 100 nA) counts VDDA alone. The channel also draws from
+VDDD (the level shifters) and from the four references while it sleeps, and
+neither is in the figure. The sequencer sits on VDDD, and its current is not
+part of the row either. At the fast corner and 85 C its leakage in power-down
+is many times the fast Liberty's -40 C figure and larger than the channel's own
+power-down current, so the chip's VDDD budget must allow for it (see
+`Sequencer implementation`_).
 
 The wake-up time is the same at every corner because the clock sets it. In the
 wake bench PD falls at 21.0 us and the first clock edge that sees it low comes
@@ -663,10 +666,12 @@ corners and a 5% derate. The flow bench of the run named above printed:
      - none
 
 The leakage is OpenROAD's report_power of the routed block with the kit's
-fast Liberty, which is characterised at 1.32 V and -40 C. The kit has no
-Liberty at 85 C, where the leakage will be higher. The slow Liberty (1.08 V,
-125 C) gives 96.6 nW in the flow run recorded in ``doc/flow.rst``. The
-sequencer's VDDD current is not part of the power-down row, which counts VDDA.
+fast Liberty, which is characterised at 1.32 V and -40 C. At 85 C, which no
+Liberty of the kit covers, the sequencer's VDDD leakage in power-down is many
+times this figure and larger than the channel's own power-down current, so the
+chip's VDDD budget must allow for it. The slow Liberty (1.08 V, 125 C) gives
+96.6 nW in the flow run recorded in ``doc/flow.rst``. The sequencer's VDDD
+current is not part of the power-down row, which counts VDDA.
 
 Open items
 ----------

@@ -61,7 +61,7 @@ so the lock check printed N/A.
 | function | at most 0.5 fF | 0.282 | 0.241 | 0.319 | steps |
 | power | at most 240 uW | 125.6 | - | - | steps |
 | wakeup | at most 5 us | 4.375 | 4.375 | 4.375 | wake |
-| pd_current | at most 100 nA | 2.8 | 1.0 | 51.1 | wake |
+| pd_current, VDDA alone | at most 100 nA | 2.8 | 1.0 | 51.1 | wake |
 | noise (85 C, estimate from .noise and kT/C) | at most 0.2 fF rms | 0.188 | 0.184 | 0.196 | noise |
 | stability_dm, worst of auto-zero and amplify | at least 60 deg | 74.4 | 74.3 | 71.5 | stability |
 | stability_cm, worst of three configurations | at least 45 deg | 78.8 | 69.4 | 79.5 | stability |

@@ -18,8 +18,10 @@ RPD powerdown pd 1k
 VHOLD holdsrc 0 {vddd}
 RHOLD holdsrc hold 1k
 
-* cells, full-scale difference
-Csense cells 0 50f
+* cells at either end of the span, -25 fF in the first run and +25 fF in the second
+* weight of the cell's stepped unit (benches/parts.inc, steppedcell)
+Vweight weight 0 -1
+Xcell cells weight steppedcell
 Cref cellr 0 25f
 
 Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid testbed
@@ -27,14 +29,27 @@ Xbed vdda vddd clk rst_n pd hold cells cellr outp outn az sh trk pre pdana valid
 .control
 set num_threads=1
 save time v(xbed.xdut.op) v(xbed.xdut.on) v(sh) v(hold) v(vdda) v(vddd)
+set wr_singlescale
+set wr_vecnames
+
+* A full-scale reading of either sign leaves the least room on one side of the
+* output stack, so both ends are judged. The reset at the start of each run
+* puts the sequencer back into power-down.
 tran 2n 9.5u 0 20n
 let vdiff = v(xbed.xdut.op) - v(xbed.xdut.on)
 let vdda = v(vdda)
 let vddd = v(vddd)
 let sh = v(sh)
 let hold = v(hold)
-set wr_singlescale
-set wr_vecnames
-wrdata psrr.dat vdiff sh hold vdda vddd
+wrdata psrr_negative.dat vdiff sh hold vdda vddd
+
+alter vweight dc = 1
+tran 2n 9.5u 0 20n
+let vdiff = v(xbed.xdut.op) - v(xbed.xdut.on)
+let vdda = v(vdda)
+let vddd = v(vddd)
+let sh = v(sh)
+let hold = v(hold)
+wrdata psrr_positive.dat vdiff sh hold vdda vddd
 .endc
 .end

@@ -7,9 +7,9 @@ XMI1 PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=1u
 XMI2 PDB PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 
 * beta multiplier core
-* Every PMOS source finger in bias and OTA is 1u/1u at the VBP density, about 1.4 uA at tt.
-XMP1 NB VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
-XMP2 CORE VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+* Every PMOS source finger in bias and OTA is 2u/1u at the VBP density, about 1.4 uA at tt.
+XMP1 NB VBP VDDA VDDA sg13_lv_pmos w=2u l=1u
+XMP2 CORE VBP VDDA VDDA sg13_lv_pmos w=2u l=1u
 * The diode link carries no DC current, so a PMOS with its source near 0.5 V still closes it.
 * Off in power-down, it keeps the pulled-up VBP away from the NMOS pair.
 XMS2 VBP PD CORE VBP sg13_lv_pmos w=8u l=1u ng=2
@@ -36,8 +36,10 @@ XMU3 ST NB VSSA VSSA sg13_lv_nmos w=10u l=0.5u ng=2
 XMU4 ST PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 
 * PMOS cascode gate
-* small W/L diode, about 0.75 V below VDDA, leaves 0.2 to 0.3 V on the OTA PMOS sources
-XMP5 PC VBPC VDDA VDDA sg13_lv_pmos w=0.55u l=2u
+* The diode sits about 0.5 V below VDDA and leaves the OTA PMOS sources 0.12 V
+* (slow_cold) to 0.19 V (fast_hot). More would starve the cascode of the high output
+* at ff, 85 C with VDDA at 1.08 V.
+XMP5 PC VBPC VDDA VDDA sg13_lv_pmos w=2.2u l=2u
 * diode link as for XMS2
 XMS5 VBPC PD PC VBPC sg13_lv_pmos w=8u l=1u ng=2
 * same as MN1
@@ -46,9 +48,9 @@ XMN5 PC NB VSSA VSSA sg13_lv_nmos w=8u l=2u ng=2
 * VCMB: replica of the OTA half circuit
 * Two source fingers into two sink fingers, as the OTA has 32 of each per side, so the sink
 * gate lands where the OTA needs its CMFB-controlled sinks.
-XMP6 R6P VBP VDDA VDDA sg13_lv_pmos w=2u l=1u ng=2
+XMP6 R6P VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=2
 * OTA cascode density
-XMP6C VCMB VBPC R6P VDDA sg13_lv_pmos w=8u l=0.8u
+XMP6C VCMB VBPC R6P VDDA sg13_lv_pmos w=16u l=0.8u ng=2
 XMN6C VCMB VBNC R6N VSSA sg13_lv_nmos w=6.4u l=0.8u
 * sink fingers as in the OTA, 2.25u/3u
 XMN6 R6N VCMB VSSA VSSA sg13_lv_nmos w=4.5u l=3u ng=2
@@ -58,12 +60,12 @@ XMB6 VBNC L6 VSSA VSSA sg13_lv_nmos w=0.42u l=2.05u
 * The level-shift diode at the OTA's current density, from a sixteenth of a source
 * finger, so that the replica sink carries the OTA's share of extra current (1 in 32).
 XMD6 L6 L6 R6N VSSA sg13_lv_nmos w=0.5u l=6u
-XMFL6 L6 VBP VDDA VDDA sg13_lv_pmos w=1u l=16u
-XMBL6 VBNC VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
+XMFL6 L6 VBP VDDA VDDA sg13_lv_pmos w=2u l=16u
+XMBL6 VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=2u
 
 * VBN: one-finger sink replica
-XMP4 R4P VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
-XMP4C VBN VBPC R4P VDDA sg13_lv_pmos w=4.8u l=0.8u
+XMP4 R4P VBP VDDA VDDA sg13_lv_pmos w=2u l=1u
+XMP4C VBN VBPC R4P VDDA sg13_lv_pmos w=9.6u l=0.8u ng=2
 XMN4C VBN VBNC R4N VSSA sg13_lv_nmos w=3.2u l=0.8u
 XMN4 R4N VBN VSSA VSSA sg13_lv_nmos w=2.25u l=3u
 
@@ -93,12 +95,12 @@ XMF7 FI FASTB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
 
 * twin beta multiplier
 * Its own NB (NBF) keeps the 5 pF of twin sink gates off the core's NB.
-XMP1F NBFD GPF VDDA VDDA sg13_lv_pmos w=20u l=1u ng=20
+XMP1F NBFD GPF VDDA VDDA sg13_lv_pmos w=40u l=1u ng=20
 XMS1F NBFD FAST NBFS VSSA sg13_lv_nmos w=1u l=0.13u
 XMS1G NBFS FAST NBF VSSA sg13_lv_nmos w=1u l=0.13u
 XMN1F NBF NBF VSSA VSSA sg13_lv_nmos w=160u l=2u ng=40
 XMZF NBF FASTB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
-XMP2F VBP GPF VDDA VDDA sg13_lv_pmos w=20u l=1u ng=20
+XMP2F VBP GPF VDDA VDDA sg13_lv_pmos w=40u l=1u ng=20
 XMG1 GPF FAST VBP VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMG2 GPF FASTB VBP VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMG3 GPF FAST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -112,7 +114,7 @@ XMN2F CF NBF RSF VSSA sg13_lv_nmos w=640u l=2u ng=160
 XR1F RSF VSSA VSSA rppd w=10.62u l=75.7u b=0
 
 * VBPC copies
-XMP5F VBPC GCF VDDA VDDA sg13_lv_pmos w=5.5u l=2u ng=10
+XMP5F VBPC GCF VDDA VDDA sg13_lv_pmos w=22u l=2u ng=10
 XMG4 GCF FAST VBPC VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMG5 GCF FASTB VBPC VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMG6 GCF FAST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -128,7 +130,7 @@ XMN5F PCF NBF VSSA VSSA sg13_lv_nmos w=80u l=2u ng=20
 * level, and the copies settle the rest.
 * The sense devices hang from a header that is off in power-down, for their leakage.
 XMQ0 KS FASTB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u
-XMQ1 KP VBP KS VDDA sg13_lv_pmos w=8u l=1u ng=8
+XMQ1 KP VBP KS VDDA sg13_lv_pmos w=16u l=1u ng=8
 XMQ2 KP FAST KPS VSSA sg13_lv_nmos w=0.15u l=10u
 XMQ15 KPS FAST VSSA VSSA sg13_lv_nmos w=0.15u l=10u
 XMQ3 KPU KP VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u

@@ -5,9 +5,9 @@
 .subckt ota VDDA VSSA XP XN OP ON CMC CMG VBP VBPC VBN VBNC VCMB VICM VOCM SA RA SB SBB RB RBB TIE PD
 
 * tail
-* 44 source units at 2u/2u, about 60 uA at tt; L = 2 um for output resistance
-* against supply ripple, and its gate adds about 1.5 pF from VBP to VDDA
-XMT TS VBP VDDA VDDA sg13_lv_pmos w=88u l=2u ng=44
+* 44 source units at 4u/2u, about 60 uA at tt; L = 2 um for output resistance
+* against supply ripple, and its gate adds about 3 pF from VBP to VDDA
+XMT TS VBP VDDA VDDA sg13_lv_pmos w=176u l=2u ng=44
 
 * input pair
 * near weak inversion, bulk to the common source for headroom. 48/0.5 um keeps the gate
@@ -17,13 +17,16 @@ XM1 FN XP TS TS sg13_lv_pmos w=48u l=0.5u ng=8
 XM2 FP XN TS TS sg13_lv_pmos w=48u l=0.5u ng=8
 
 * PMOS sources and cascodes
+* The high output of a full-scale reading sits near 0.74 V, so with VDDA at 1.08 V both
+* devices share 0.34 V. The VBP density is 2u/1u a finger for this: the sources take
+* about 0.17 V at ff, 85 C, and VBPC leaves the rest to the cascode.
 * 10 source fingers each, about 14 uA
-XML1 PN VBP VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10
-XML2 PP VBP VDDA VDDA sg13_lv_pmos w=10u l=1u ng=10
-* wide, so the cascode saturates with 0.12 V; L = 0.8 um for about 1 dB more A0 at
-* fast_hot with VDDA at 1.08 V
-XMC1 ON VBPC PN VDDA sg13_lv_pmos w=48u l=0.8u ng=6
-XMC2 OP VBPC PP VDDA sg13_lv_pmos w=48u l=0.8u ng=6
+XML1 PN VBP VDDA VDDA sg13_lv_pmos w=20u l=1u ng=10
+XML2 PP VBP VDDA VDDA sg13_lv_pmos w=20u l=1u ng=10
+* near weak inversion, so the cascode saturates with about 0.15 V at 85 C; L = 0.8 um
+* for A0 at fast_hot with VDDA at 1.08 V
+XMC1 ON VBPC PN VDDA sg13_lv_pmos w=96u l=0.8u ng=12
+XMC2 OP VBPC PP VDDA sg13_lv_pmos w=96u l=0.8u ng=12
 
 * NMOS cascodes, regulated
 * The sg13_lv NMOS has an intrinsic gain near 20 and the sinks have a low Vds, so a plain
@@ -42,11 +45,11 @@ XMB2 GP LFP VSSA VSSA sg13_lv_nmos w=0.42u l=2.05u
 XMD1 LFN LFN FN VSSA sg13_lv_nmos w=8u l=6u
 XMD2 LFP LFP FP VSSA sg13_lv_nmos w=8u l=6u
 * one source finger
-XMFL1 LFN VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
-XMFL2 LFP VBP VDDA VDDA sg13_lv_pmos w=1u l=1u
+XMFL1 LFN VBP VDDA VDDA sg13_lv_pmos w=2u l=1u
+XMFL2 LFP VBP VDDA VDDA sg13_lv_pmos w=2u l=1u
 * one source finger, long for the booster gain
-XMBL1 GN VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
-XMBL2 GP VBP VDDA VDDA sg13_lv_pmos w=2u l=2u
+XMBL1 GN VBP VDDA VDDA sg13_lv_pmos w=4u l=2u
+XMBL2 GP VBP VDDA VDDA sg13_lv_pmos w=4u l=2u
 
 * sinks, a quarter fixed and three quarters under CMFB
 * long L in strong inversion for offset, 32 fingers of 2.25u/3u per side to match the bias

@@ -161,8 +161,12 @@ def offset(folder):
     return {"offset_ff": value / gain}
 
 
-def psrr(folder, frequency=1e6):
-    data = load(folder, "psrr.dat")
+# the psrr deck holds a full-scale reading of each sign in its own run
+PSRR_ENDS = ("negative", "positive")
+
+
+def psrr_of(data, frequency=1e6):
+    """Supply rejection of one held amplify phase, dB."""
     time = measure.column(data, "time")
     hold = measure.column(data, "hold") > logic_threshold(data)
     sh = measure.column(data, "sh") > logic_threshold(data)
@@ -178,8 +182,18 @@ def psrr(folder, frequency=1e6):
                            f"after settling, under {PSRR_PERIODS} periods of the ripple")
     ripple = measure.sine_line_fit(time[window], measure.column(data, "vdda")[window], frequency)
     output = measure.sine_line_fit(time[window], measure.column(data, "vdiff")[window], frequency)
-    print(f"ripple {ripple['amplitude'] * 1e3:.3f} mV, output {output['amplitude'] * 1e6:.3f} uV")
-    return {"psrr_db": measure.rejection_db(ripple["amplitude"], output["amplitude"])}
+    return ripple["amplitude"], output["amplitude"]
+
+
+def psrr(folder):
+    rejections = []
+    for end in PSRR_ENDS:
+        ripple, output = psrr_of(load(folder, f"psrr_{end}.dat"))
+        rejection = measure.rejection_db(ripple, output)
+        print(f"{end} full scale: ripple {ripple * 1e3:.3f} mV, output {output * 1e6:.3f} uV, "
+              f"{rejection:.2f} dB")
+        rejections.append(rejection)
+    return {"psrr_db": measure.worst(rejections)}
 
 
 # configurations of the stability deck: auto-zero, amplify with the T&H tracking, and

@@ -1269,3 +1269,60 @@ cells alone, ``make layout`` is ``make gds`` followed by the extractions, and
 both faults are built with ``make gds``. ``signoff run signoff/ota.toml --only
 faults`` and ``signoff run signoff/tnh.toml --only faults`` then caught both
 by LVS, and so did the whole ``.ci/run`` of the next commit.
+
+PSRR at full scale with VDDA at 1.08 V and 85 C
+-----------------------------------------------
+
+With VDDA at 1.08 V, fast devices and 85 C the channel's PSRR fell to 28 dB
+whenever the reading was near either end of the span, against 45 dB. The psrr
+bench had run at tt, slow_cold and fast_hot at +25 fF only, and the crossing
+of fast devices, 85 C and 1.08 V never ran the channel's PSRR. The psrr bench
+now holds a full-scale reading of each sign in two runs of one deck and prints
+the worse, and the row psrr_low_supply judges it at fast_hot with VDDA at
+1.08 V over ten mismatch samples.
+
+The cause is the PMOS stack above the high output. A full-scale reading puts
+that output near 0.74 V, which leaves the source and the cascode 0.34 V at
+1.08 V. In the psrr deck on the schematic (ff, 1.08 V, 85 C, +25 fF, held
+amplify phase) XML2 took 0.28 V and XMC2 only 58 mV, so XMC2 was in triode.
+Its low resistance let the supply reach the high output, which carried about
+twice the ripple of the low one. A sweep of one 1u/1u source finger at that
+corner showed its knee near 0.22 V, and the 48u/0.8u cascode needs about
+0.15 V at 85 C. The two do not fit in 0.34 V, so moving VBPC alone cannot
+help.
+
+Each attempt below is the psrr deck on the schematic at ff, 1.08 V, 85 C with
+no mismatch (``build/exp`` copies of the run folder of ``signoff sim
+signoff/chemcap.toml psrr --corner fast_hot --at vdd=1.08 --schematic``):
+
+=============================================  ============  ============  ==========  ==========
+Change                                         -25 fF (dB)   +25 fF (dB)   XML2 Vsd    XMC2 Vsd
+=============================================  ============  ============  ==========  ==========
+as landed                                      26.9          27.7          0.279       0.058
+VBPC diode 0.8u/2u (was 0.55u/2u)              30.9          32.4          0.243       0.092
+VBPC diode 1.1u/2u                             35.4          37.5          0.209       0.125
+VBP density halved, VBPC diode 1.6u/2u         46.8          49.1          0.170       0.162
+the same and cascodes 96u/0.8u                 45.2          47.0          0.204       0.128
+the same and VBPC diode 2.2u/2u (built)        51.5          52.6          0.173       0.159
+=============================================  ============  ============  ==========  ==========
+
+The VBP density is halved by making every PMOS on VBP twice as wide at the same
+current: source fingers of 2u/1u, the tail at 4u/2u a finger, and the bias's
+mirrors, replicas and fast-charge twin to match. The sources then saturate
+with about 0.17 V. The cascodes are twice as wide (96u/0.8u, near weak
+inversion), and the VBPC diode is 2.2u/2u, so VBPC sits about 0.5 V below VDDA
+and the cascode keeps about 0.16 V at the high output. A VBPC diode of 1.9u/2u
+left the sources more room and gave less at every corner (49.0 dB at -25 fF
+at ff, 1.08 V, 52.5 dB at tt), so the ripple at the other corners does not
+come through the sources' output conductance.
+
+What it costs, from the extracted OTA: A0 at 10 Hz is 76.6, 76.0 and 73.9 dB
+at tt, slow_cold and fast_hot (``signoff sim signoff/ota.toml ota_ol``),
+against 78.7, 79.1 and 74.7 dB before, and the auto-zero loop gain 77.0, 77.8
+and 72.8 dB. The sources' larger transconductance raises the noise bench at
+fast_hot, 85 C, from 0.196 to 0.197 fF. The VCMB replica now errs by 5.7 mV of
+output common mode (``vos_cm_mv`` of the ota_ol bench, 0.6 mV before),
+because the OTA sources sit near their knee while the tail, which is two
+thirds of the current the sinks carry, has room. The summing nodes of the
+auto-zero phase sit that much higher, which the steps and model benches read
+as part of the gain.

@@ -1,12 +1,12 @@
 # OTA layout (cells/ota.spice), drawn with the kit's generators; writes build/layout/ota.gds
 
 # Device sizes in um, per finger; nf counts fingers
-set tail_w 2;      set tail_l 2;    set tail_nf 22   ;# two halves
+set tail_w 4;      set tail_l 2;    set tail_nf 22   ;# two halves
 set pair_w 6;      set pair_l 0.5;  set pair_units 4 ;# per side and row, plus one dummy at each end
-set source_w 1;    set source_l 1;  set source_nf 20 ;# ML1 and ML2 in one interdigitated device
-set booster_load_w 2; set booster_load_l 2
-set shift_load_w 1;   set shift_load_l 1
-set cascode_p_w 8; set cascode_p_l 0.8; set cascode_p_nf 6
+set source_w 2;    set source_l 1;  set source_nf 20 ;# ML1 and ML2 in one interdigitated device
+set booster_load_w 4; set booster_load_l 2
+set shift_load_w 2;   set shift_load_l 1
+set cascode_p_w 8; set cascode_p_l 0.8; set cascode_p_nf 12
 set cascode_n_w 4; set cascode_n_l 0.8; set cascode_n_units 4 ;# two fingers each
 set booster_w 0.42; set booster_l 2.05
 set shift_w 4;     set shift_l 6;   set shift_nf 2

@@ -120,23 +120,39 @@ def test_offset_missing_conversion_fails(tmp_path):
         post.offset(str(tmp_path))
 
 
-def write_psrr(path, sign, end=9.5e-6, settling=0.0):
+def write_psrr(path, sign, end=9.5e-6, settling=0.0, ripple_out=(10e-6, 10e-6)):
+    """Both full-scale runs of the psrr deck, with output ripple amplitudes (negative, positive)."""
     time = np.linspace(0, end, int(end / 0.5e-9) + 1)
     sh = np.where(time > 2.9e-6, VDDD, 0.0)
     hold = np.full_like(time, VDDD)
     vdda = 1.2 + 10e-3 * np.sin(2 * math.pi * 1e6 * time)
-    # 10 uV of ripple on a drifting output: 60 dB
-    vdiff = 0.25 + sign * 10e-6 * np.sin(2 * math.pi * 1e6 * time + 1.0) + sign * 500 * time
-    vdiff += settling * np.exp(-(time - 2.9e-6) / 0.3e-6)
-    vdiff[time < 2.9e-6] = 0.0
-    write_columns(path / "psrr.dat", {"time": time, "vdiff": vdiff, "sh": sh, "hold": hold,
-                                      "vdda": vdda, "vddd": np.full_like(time, VDDD)})
+    for name, reading, amplitude in zip(post.PSRR_ENDS, (-0.25, 0.25), ripple_out):
+        # 10 uV of ripple on a drifting output: 60 dB
+        vdiff = reading + sign * amplitude * np.sin(2 * math.pi * 1e6 * time + 1.0) + sign * 500 * time
+        vdiff += settling * np.exp(-(time - 2.9e-6) / 0.3e-6)
+        vdiff[time < 2.9e-6] = 0.0
+        write_columns(path / f"psrr_{name}.dat", {"time": time, "vdiff": vdiff, "sh": sh, "hold": hold,
+                                                  "vdda": vdda, "vddd": np.full_like(time, VDDD)})
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_psrr_fits_held_phase(tmp_path, sign):
     write_psrr(tmp_path, sign)
     assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
+
+
+@pytest.mark.parametrize("ripple_out", [(10e-6, 20e-6), (20e-6, 10e-6)])
+def test_psrr_takes_the_worse_end(tmp_path, ripple_out):
+    # 20 uV against 10 mV is 53.98 dB, whichever end carries it
+    write_psrr(tmp_path, 1, ripple_out=ripple_out)
+    assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(53.98, abs=0.05)
+
+
+def test_psrr_missing_end_fails(tmp_path):
+    write_psrr(tmp_path, 1)
+    (tmp_path / "psrr_positive.dat").unlink()
+    with pytest.raises(MeasureError, match="psrr_positive.dat"):
+        post.psrr(str(tmp_path))
 
 
 def test_psrr_skips_the_settling(tmp_path):
@@ -154,9 +170,10 @@ def test_psrr_short_window_fails(tmp_path):
 def test_psrr_without_hold_fails(tmp_path):
     time = np.linspace(0, 19.5e-6, 3901)
     zeros = np.zeros_like(time)
-    write_columns(tmp_path / "psrr.dat", {"time": time, "vdiff": zeros, "sh": zeros + VDDD,
-                                          "hold": zeros, "vdda": zeros + 1.2,
-                                          "vddd": zeros + VDDD})
+    for name in post.PSRR_ENDS:
+        write_columns(tmp_path / f"psrr_{name}.dat", {"time": time, "vdiff": zeros, "sh": zeros + VDDD,
+                                                      "hold": zeros, "vdda": zeros + 1.2,
+                                                      "vddd": zeros + VDDD})
     with pytest.raises(MeasureError, match="never held"):
         post.psrr(str(tmp_path))
 

@@ -170,8 +170,10 @@ def psrr(folder, frequency=1e6):
     if np.count_nonzero(window) < 8:
         raise MeasureError("the amplify phase is never held")
     # The first 2 us of the amplify phase still settle after wake-up, and a fit over
-    # fewer than 4 periods of the ripple would read that tail as ripple.
-    start = time[window][0] + PSRR_SETTLE_S
+    # fewer than 4 periods of the ripple would read that tail as ripple. The wake-up
+    # auto-zero has one amplify cycle of its own, so the held phase is the last rise.
+    starts = time[1:][window[1:] & ~window[:-1]]
+    start = (starts[-1] if len(starts) else time[window][0]) + PSRR_SETTLE_S
     window &= time >= start
     if time[window][-1] - start < PSRR_PERIODS / frequency:
         raise MeasureError(f"the held amplify phase gives {(time[window][-1] - start) * 1e6:.2f} us "

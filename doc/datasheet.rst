@@ -63,7 +63,11 @@ order the signal passes them, with the support blocks last.
   non-overlapping switch drives. Every switch that touches a summing node opens
   before the switches at its far side.
 - The sequencer (``rtl/chemcap_sequencer.sv``) is synthesizable SystemVerilog on
-  VDDD. It is not part of ``chemcap_channel``. The channel benches run it
+  VDDD. A 40-cycle counter issues the requests of each conversion, and after
+  power-down a 16-cycle wake-up conversion starts at cycle 24. Its auto-zero
+  has one amplify cycle between the CMFB tie and the last two auto-zero
+  cycles, so that set A goes in with the control node at its loop level. The
+  sequencer is not part of ``chemcap_channel``. The channel benches run it
   through d_cosim, built by Verilator, and the logic benches run it in Icarus.
 
 Ports
@@ -213,7 +217,7 @@ TRK is high OUTP and OUTN both sit at VOCM, which is why the wake-up figure
 shows the output at zero shortly before each new sample.
 
 The wake-up conversion is shorter. The release of PD passes the two-flop
-synchronizer, and the counter then starts at cycle 25. Times below run from
+synchronizer, and the counter then starts at cycle 24. Times below run from
 the first rising clock edge that sees PD low.
 
 .. list-table::
@@ -228,23 +232,31 @@ the first rising clock edge that sees PD low.
      - 0 to 0.5
      - the bias starts as soon as PD falls, the requests stay as in power-down
    * - Auto-zero, CMFB tied
-     - 25 to 30
+     - 24 to 29
      - 0.5 to 2.0
      - PRE and AZ high, both CMFB pairs precharge from the running bias, the control node stays on VCMB
+   * - Amplify, CMFB set B
+     - 30
+     - 2.0 to 2.25
+     - PRE low and SH high, set B brings the control node from VCMB to its loop level
    * - Auto-zero
      - 31 and 32
-     - 2.0 to 2.5
-     - PRE low, set A inserted
+     - 2.25 to 2.75
+     - AZ high, set A inserted
    * - Amplify
      - 33 to 39
-     - 2.5 to 4.25
-     - SH, and TRK from cycle 35 (3.0 us)
+     - 2.75 to 4.5
+     - SH, and TRK from cycle 35 (3.25 us)
    * - First sample
      - end of 39
-     - 4.25
+     - 4.5
      - VALID rises 0.5 us later, in cycle 2 of the first full conversion
 
-The first held sample is therefore due at most 4.5 us after PD falls. HOLD
+The first held sample is therefore due 4.5 us after the first clock edge
+that sees PD low, and at most 4.75 us after PD falls. The amplify cycle 30
+gives the wake-up auto-zero the same start as every later one, which follows
+an amplify phase with set B inserted (Design notes, section "Wake-up
+auto-zero after the CMFB tie"). HOLD
 stops the counter at cycle 39 while it is high, so the channel stays in the
 amplify phase with the T&H tracking. The PSRR bench uses it to watch the
 output over several periods of the ripple.
@@ -310,7 +322,7 @@ Liberty of the kit, written by ``make flow`` and printed by the flow bench
 
 The wake-up time is the same at every corner because the clock sets it. In the
 wake bench PD falls at 21.0 us and the first clock edge that sees it low comes
-0.125 us later, so the first sample is held 4.375 us after the release and is
+0.125 us later, so the first sample is held 4.625 us after the release and is
 already within 1% of the final one. The bias reaches 95% of its current within
 1.48 us at every corner (startup bench), while the tied auto-zero cycles last
 until 2.125 us after the release.

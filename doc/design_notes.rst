@@ -1269,3 +1269,65 @@ cells alone, ``make layout`` is ``make gds`` followed by the extractions, and
 both faults are built with ``make gds``. ``signoff run signoff/ota.toml --only
 faults`` and ``signoff run signoff/tnh.toml --only faults`` then caught both
 by LVS, and so did the whole ``.ci/run`` of the next commit.
+
+Wake-up auto-zero after the CMFB tie
+------------------------------------
+
+At ff with VDDA at 1.08 V and 85 C the wake bench gave a wake-up time of
+14.375 us (``signoff sim signoff/chemcap.toml wake --corner fast_hot --at
+vdd=1.08``). Its held readings after the release of PD were 255.13, 251.60
+and 252.23 mV, so the first was 1.15% from the final one and carried more
+gain. At fast_hot it was 0.83% (4.375 us). We ran copies of these decks that
+also save XP, XN, OP, ON and CMC. In auto-zero the summing nodes follow the
+outputs, and at the end of the tie their common mode had drifted to 336.7 mV
+with CMC held at VCMB (270.76 mV). When set A went in, CMC moved to 269.25 mV
+and the common mode to 339.9 mV, and S_az opened at 341.5 mV. Every later
+auto-zero starts at 349.7 to 350.8 mV and leaves at 353.5 to 355.9 mV. At
+fast_hot the wake-up auto-zero left at 343.2 mV against 351.3 and 351.8 mV.
+
+CMC sees only capacitors, so each insertion of a pair shares its charge. In
+every later auto-zero CMC arrives from phase 2 at its loop level. In the
+wake-up it arrives from the tie at VCMB, and the sink gates carry that
+difference over to the output common mode, through the ratio of their 2 to 3
+pF to the 400 fF pair. The loop cannot remove it while set A stays in, since
+only the next refresh of the pair does.
+
+We tried two sequences at ff, 1.08 V and 85 C. Entering the frame at cycle 23
+with the same 6 tied cycles gives set A 4 cycles in place of 2. S_az then
+opened at 342.9 mV, still creeping up by about 3 mV/us, and the first reading
+was 1.02% off (14.875 us). One amplify cycle between the tie and the last two
+auto-zero cycles, entering at cycle 24, lets set B bring CMC to its loop
+level first. The common mode then starts the auto-zero at 350.5 mV, as the
+later ones do, S_az opens at 351.3 mV and the first reading is 0.14% off.
+
+We kept the amplify cycle. PRE still ties CMC for the first 6 wake-up cycles
+and both pairs still precharge from the running bias. The wake-up takes 16
+cycles in place of 15, and the first sample comes 4.5 us after the first
+clock edge that sees PD low. With it the wake bench gives these figures
+(first and final held reading after the release, first reading's error):
+
+=========================  ========  =========  ===============  ==========
+Corner                     wake_us   i_pd_na    readings (mV)    error (%)
+=========================  ========  =========  ===============  ==========
+fast_hot, VDDA 1.08 V      4.626     41.89      252.58, 252.23   +0.14
+tt                         4.626     2.82       241.51, 242.12   -0.25
+slow_cold                  4.626     1.04       229.97, 230.54   -0.25
+fast_hot                   4.626     51.05      254.61, 254.67   -0.02
+=========================  ========  =========  ===============  ==========
+
+At tt the wake-up auto-zero now leaves the summing nodes 0.9 mV above the
+second conversion's level and 2.1 mV above the third's. Before, it left them
+1.1 mV below the second's and 0.2 mV above the third's, and the first reading
+was 0.06% off. At slow_cold they are now 0.2 and 2.1 mV above, against 0.2 mV
+below and 1.8 mV above before (0.22% off). These later levels themselves
+still fall by 1.2 and 1.9 mV from the second conversion to the third, so we
+left the residual there.
+
+The steps bench at tt reads the same within 0.01 mV from its second step on,
+and its first step, the wake-up conversion, moved from -258.03 to -257.81 mV.
+The offset bench at tt reads -0.3008 fF against -0.3005 fF, since it takes
+its gain from the wake-up conversion. The PSRR post now starts its 2 us of
+settling at the last rise of SH, because the wake-up conversion raises SH
+once before the amplify phase that the PSRR bench holds. With it the PSRR
+bench reads 52.95 dB at fast_hot on the nominal sample, which we did not run
+with the previous sequence.

@@ -5,7 +5,8 @@
 // sample as valid between its settling and the next track phase. PD and reset
 // force the power-down state at once, without a clock, and the release of PD
 // passes a two-flop synchronizer before a shortened wake-up conversion whose
-// first 6 auto-zero cycles keep PRE high.
+// first 6 auto-zero cycles keep PRE high, followed by one amplify cycle and the
+// last 2 auto-zero cycles.
 
 module chemcap_sequencer (
   input  logic clk,
@@ -27,15 +28,21 @@ module chemcap_sequencer (
   localparam logic [5:0] ValidStart   = 6'd2;
   localparam logic [5:0] ValidEnd     = 6'd34;
 
-  // Wake-up conversion enters the frame 8 cycles before the amplify phase
-  localparam logic [5:0] WakeStart    = 6'd25;
-  localparam logic [5:0] PrechargeEnd = 6'd31;
+  // Wake-up conversion enters the frame 9 cycles before the amplify phase
+  localparam logic [5:0] WakeStart       = 6'd24;
+  localparam logic [5:0] PrechargeEnd    = 6'd30;
+  // The wake-up makes cycle 30 an amplify cycle, so that CMFB set B moves the
+  // control node from VCMB, where the tie left it, to its loop level before set A
+  // goes in. Set A straight after the tie leaves a common-mode error on the
+  // summing nodes that the last auto-zero cycles do not remove.
+  localparam logic [5:0] CommonModeCycle = 6'd30;
 
   logic       clear_n;
   logic       pd_first, pd_sync;
   logic       hold_first, hold_sync;
   logic       running, running_next;
   logic       waking, waking_next;
+  logic       common_mode_cycle;
   logic [5:0] cycle, cycle_next;
 
   // Power-down paths
@@ -98,6 +105,8 @@ module chemcap_sequencer (
     end
   end
 
+  assign common_mode_cycle = running_next && waking_next && cycle_next == CommonModeCycle;
+
   // Registered requests
   // Each output is decoded from the next state, so it changes on the clock edge and never glitches.
   always_ff @(posedge clk or negedge clear_n) begin
@@ -108,8 +117,8 @@ module chemcap_sequencer (
       pre   <= 1'b1;
       valid <= 1'b0;
     end else begin
-      az    <= running_next && cycle_next < AmplifyStart;
-      sh    <= running_next && cycle_next >= AmplifyStart;
+      az    <= running_next && cycle_next < AmplifyStart && !common_mode_cycle;
+      sh    <= running_next && (cycle_next >= AmplifyStart || common_mode_cycle);
       trk   <= running_next && cycle_next >= TrackStart;
       pre   <= !running_next || (waking_next && cycle_next < PrechargeEnd);
       valid <= running_next && !waking_next && cycle_next >= ValidStart && cycle_next < ValidEnd;

@@ -9,17 +9,19 @@ module sequencer_tb;
   localparam real Settle = 1.0;
 
   // Conversion timing as the channel expects it
-  localparam int FrameCycles  = 40;
-  localparam int AmplifyStart = 33;
-  localparam int TrackStart   = 35;
-  localparam int ValidStart   = 2;
-  localparam int ValidEnd     = 34;
-  localparam int WakeCycles   = 15;
-  localparam int WakeAmplify  = 8;
-  localparam int WakeTrack    = 10;
-  localparam int WakePre      = 6;
-  localparam int SyncEdges    = 2;
-  localparam real WakeLimit   = 4500.0;
+  localparam int FrameCycles    = 40;
+  localparam int AmplifyStart   = 33;
+  localparam int TrackStart     = 35;
+  localparam int ValidStart     = 2;
+  localparam int ValidEnd       = 34;
+  localparam int WakeCycles     = 16;
+  localparam int WakeAmplify    = 9;
+  localparam int WakeTrack      = 11;
+  localparam int WakePre        = 6;
+  localparam int WakeCommonMode = 6;
+  localparam int SyncEdges      = 2;
+  localparam real WakeLimit     = 4500.0;
+  localparam real WakeRow       = 5000.0;
 
   // Output order: az, sh, trk, pre, pd_ana, valid
   typedef logic [5:0] outputs_t;
@@ -38,6 +40,7 @@ module sequencer_tb;
   realtime last_edge = -1.0;
   realtime last_async = -1.0;
   realtime last_pd_fall = -1.0;
+  realtime release_edge = -1.0;
   realtime samples[$];
 
   chemcap_sequencer dut (
@@ -63,7 +66,8 @@ module sequencer_tb;
   end
 
   // Sample edges
-  always @(negedge sh) if (pd === 1'b0 && rst_n === 1'b1) samples.push_back($realtime);
+  // TRK falling is the sample. SH also falls after the amplify cycle of the wake-up auto-zero.
+  always @(negedge trk) if (pd === 1'b0 && rst_n === 1'b1) samples.push_back($realtime);
 
   // Output timing
   // Every output may change only on a clock edge or with PD or reset.
@@ -80,7 +84,10 @@ module sequencer_tb;
 
   // Cycle n of the wake-up conversion, counted from the release edge
   function automatic outputs_t wake(input int n);
-    return {n < WakeAmplify, n >= WakeAmplify, n >= WakeTrack, n < WakePre, 1'b0, 1'b0};
+    logic common_mode;
+    common_mode = n == WakeCommonMode;
+    return {n < WakeAmplify && !common_mode, n >= WakeAmplify || common_mode, n >= WakeTrack,
+            n < WakePre, 1'b0, 1'b0};
   endfunction
 
   // Cycle m of a normal conversion, counted from the previous sample edge
@@ -188,12 +195,16 @@ module sequencer_tb;
     set_pd(1'b0);
     #(Settle);
     expect_outputs({label, ", PD released"}, idle(1'b0));
-    expect_idle({label, ", synchronizer"}, SyncEdges, 1'b0);
     first_sample = samples.size();
+    expect_idle({label, ", synchronizer"}, 1, 1'b0);
+    release_edge = last_edge;
+    expect_idle({label, ", synchronizer"}, SyncEdges - 1, 1'b0);
     expect_wake(label);
     expect_frames(label, 1);
-    check({label, ", first sample within 4.5 us of PD falling"},
-          samples.size() > first_sample && samples[first_sample] - last_pd_fall <= WakeLimit);
+    check({label, ", first sample within 4.5 us of the first edge that sees PD low"},
+          samples.size() > first_sample && samples[first_sample] - release_edge <= WakeLimit);
+    check({label, ", first sample within 5 us of PD falling"},
+          samples.size() > first_sample && samples[first_sample] - last_pd_fall <= WakeRow);
   endtask
 
   task automatic assert_pd(input string label);

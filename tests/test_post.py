@@ -120,9 +120,11 @@ def test_offset_missing_conversion_fails(tmp_path):
         post.offset(str(tmp_path))
 
 
-def write_psrr(path, sign, end=9.5e-6, settling=0.0):
+def write_psrr(path, sign, end=9.5e-6, settling=0.0, early_cycle=False):
     time = np.linspace(0, end, int(end / 0.5e-9) + 1)
     sh = np.where(time > 2.9e-6, VDDD, 0.0)
+    if early_cycle:
+        sh[(time > 2.15e-6) & (time < 2.4e-6)] = VDDD
     hold = np.full_like(time, VDDD)
     vdda = 1.2 + 10e-3 * np.sin(2 * math.pi * 1e6 * time)
     # 10 uV of ripple on a drifting output: 60 dB
@@ -142,6 +144,12 @@ def test_psrr_fits_held_phase(tmp_path, sign):
 def test_psrr_skips_the_settling(tmp_path):
     # a 1 mV tail with 0.3 us time constant is down to 1 nV after 2 us
     write_psrr(tmp_path, 1, settling=1e-3)
+    assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
+
+
+def test_psrr_starts_at_the_held_phase(tmp_path):
+    # the wake-up amplify cycle 0.75 us earlier must not start the settling time
+    write_psrr(tmp_path, 1, settling=1e-3, early_cycle=True)
     assert post.psrr(str(tmp_path))["psrr_db"] == pytest.approx(60, abs=0.1)
 
 

@@ -216,12 +216,14 @@ records: rtl $(LAYOUT_GDS)
 	if [ -n "$$missing" ]; then echo "make: records missing:$$missing, see $(RECORDS)/sim.log" >&2; exit 1; fi
 
 # Crossings of the corners, outside CI: each block's shortest bench once per case,
-# and the wake bench where VDDD and VDDA differ. Every case runs; the target fails
-# at the end if any case missed a row or did not run. Logs in build/crossings/.
+# the wake bench in every case, and the channel's psrr and steps with fast devices
+# at 85 C and VDDA 1.08 V, one run each (--samples 0). Every case runs; the target
+# fails at the end if any case missed a row or did not run. Logs in build/crossings/.
 CROSSED = crossings/chemcap_crossed.toml
 CROSSING_JOBS ?= 2
 BLOCK_BENCHES = startup ota_ol stability noise
 LOGIC_BENCHES = phasegen_tr tnh_tr
+CHANNEL_BENCHES = psrr steps wake
 crossing = mkdir -p $(BUILD)/crossings; \
 	echo "== $(1): $(2)"; \
 	if signoff sim $(2) -j $(CROSSING_JOBS) --out $(BUILD)/crossings/$(1) > $(BUILD)/crossings/$(1).log 2>&1; \
@@ -232,10 +234,10 @@ crossings: rtl layout
 	@command -v signoff >/dev/null 2>&1 || { echo "make: signoff is not installed" >&2; exit 1; }
 	@rm -rf $(BUILD)/crossings
 	@$(call crossing,slow_cold,$(CONFIG) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --corner slow_cold)
-	@$(call crossing,fast_hot_1v08,$(CONFIG) $(BLOCK_BENCHES) --corner fast_hot --at vdd=1.08)
-	@$(call crossing,fast_hot_1v08_vddd_1v08,$(CONFIG) $(LOGIC_BENCHES) --corner fast_hot --at vdd=1.08 --at vddd=1.08)
-	@$(call crossing,ss_bcs,$(CROSSED) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --corner ss_bcs)
-	@$(call crossing,ff_wcs,$(CROSSED) $(BLOCK_BENCHES) $(LOGIC_BENCHES) --corner ff_wcs)
+	@$(call crossing,fast_hot_1v08,$(CONFIG) $(BLOCK_BENCHES) $(CHANNEL_BENCHES) --corner fast_hot --at vdd=1.08 --samples 0)
+	@$(call crossing,fast_hot_1v08_vddd_1v08,$(CONFIG) $(LOGIC_BENCHES) wake --corner fast_hot --at vdd=1.08 --at vddd=1.08)
+	@$(call crossing,ss_bcs,$(CROSSED) $(BLOCK_BENCHES) $(LOGIC_BENCHES) wake --corner ss_bcs)
+	@$(call crossing,ff_wcs,$(CROSSED) $(BLOCK_BENCHES) $(LOGIC_BENCHES) wake --corner ff_wcs)
 	@$(call crossing,fast_hot_vdda_1v08_vddd_1v32,$(CONFIG) phasegen_tr wake --corner fast_hot --at vdd=1.08 --at vddd=1.32)
 	@$(call crossing,fast_hot_vdda_1v32_vddd_1v08,$(CONFIG) phasegen_tr wake --corner fast_hot --at vdd=1.32 --at vddd=1.08)
 	@$(call crossing,slow_cold_vdda_1v08_vddd_1v32,$(CONFIG) phasegen_tr wake --corner slow_cold --at vdd=1.08 --at vddd=1.32)

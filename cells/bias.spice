@@ -72,9 +72,10 @@ XMN4 R4N VBN VSSA VSSA sg13_lv_nmos w=2.25u l=3u
 * supply decoupling
 * VBP and VBPC must follow VDDA at 1 MHz, or the tail and PMOS source currents carry the
 * supply ripple into the output common mode. What VBP misses is about its capacitance to
-* ground (near 0.1 pF) over its capacitance to VDDA, so VBP gets 20 pF, 115.5 um square
-* (13340 um2). VBPC is less sensitive and gets 5 pF, 57.74 um square (3334 um2).
-XCD1 VBP VDDA cap_cmim w=115.5u l=115.5u
+* ground (near 0.1 pF) over its capacitance to VDDA. At the VBP density of 2u/1u the
+* sources' transconductance is larger, so VBP gets 30 pF, 141.4 um square (19994 um2).
+* VBPC is less sensitive and gets 5 pF, 57.74 um square (3334 um2).
+XCD1 VBP VDDA cap_cmim w=141.4u l=141.4u
 XCD2 VBPC VDDA cap_cmim w=57.74u l=57.74u
 
 * fast charge while TIE is high

@@ -1327,6 +1327,34 @@ thirds of the current the sinks carry, has room. The summing nodes of the
 auto-zero phase sit that much higher, which the steps and model benches read
 as part of the gain.
 
+The first whole ``signoff run signoff/chemcap.toml`` of this design, which
+judged both ends of the span for the first time, met every PSRR row but left
+little room at fast_hot: 45.29 dB (sample 6 at -25 fF) against 45 dB, and
+46.94 dB for psrr_low_supply. The -25 fF end was the worse one in every
+sample. A copy of sample 6's deck, run at -25 fF alone with the output and
+summing-node common modes saved, showed where the ripple comes from: 452 uV
+of output common mode and 113 uV on the summing nodes, which the 25 fF cell
+difference over the 60 fF Cf turns into about 47 of the 54 uV of differential
+output. The tail and sources carry the ripple of VBP against VDDA, and at
+half the VBP density their transconductance is higher. Copies of the same
+deck with one part changed:
+
+=================================  ==========  ================
+Change                             psrr (dB)   output CM (uV)
+=================================  ==========  ================
+none (20 pF on VBP)                45.29       452
+VBPC diode 1.6u/2u                 44.92       444
+VBPC 10 pF                         45.11       447
+VBP 25 pF                          46.10       391
+VBP 30 pF                          46.72       348
+VBP 40 pF                          47.63       290
+=================================  ==========  ================
+
+VBP now has 30 pF (141.4 um square). Samples 5 and 9 went from 46.47 and
+46.26 dB to 47.75 and 47.99 dB with it. The startup bench reads 1.39, 1.41
+and 1.25 us at tt, slow_cold and fast_hot against 1.34, 1.36 and 1.09 us with
+20 pF (``signoff sim signoff/chemcap.toml startup``, schematic bias).
+
 Wake-up auto-zero after the CMFB tie
 ------------------------------------
 

@@ -360,3 +360,26 @@ run in every CI run.
        README that says how long the first command runs and what it prints,
        and one figure for each fact.
      - ``tests/test_make.py``; README and datasheet
+
+Faults found after sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - ff, 85 C, VDDA 1.08 V, full-scale reading: the PMOS cascode above
+       the high output in triode, PSRR 28 dB.
+     - Half the VBP density, cascodes 96u/0.8u, VBPC diode 2.2u/2u, VBP
+       30 pF.
+     - ``psrr`` bench at both ends; row psrr_low_supply
+   * - 2
+     - ff, 85 C, VDDA 1.08 V: the wake-up auto-zero began with CMC at VCMB,
+       so the first sample read 1.15% high.
+     - One amplify cycle after the CMFB tie.
+     - ``wake`` bench; row wakeup_low_supply; logic bench

@@ -115,7 +115,9 @@ XMN2F CF NBF RSF VSSA sg13_lv_nmos w=640u l=2u ng=160
 XR1F RSF VSSA VSSA rppd w=10.62u l=75.7u b=0
 
 * VBPC copies
-XMP5F VBPC GCF VDDA VDDA sg13_lv_pmos w=22u l=2u ng=10
+* 1.8u fingers against the core diode's 2.2u. With 2.2u the copies, whose drains pass
+* three series switches, left VBPC 8 to 20 mV above the core's level when TIE fell.
+XMP5F VBPC GCF VDDA VDDA sg13_lv_pmos w=18u l=2u ng=10
 XMG4 GCF FAST VBPC VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMG5 GCF FASTB VBPC VDDA sg13_lv_pmos w=0.5u l=0.13u
 XMG6 GCF FAST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
@@ -139,7 +141,7 @@ XMQ4 KICKP FASTB KPU VDDA sg13_lv_pmos w=0.15u l=0.5u
 XMQ5 KICKP KP VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMQ6 KICKP FASTB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
 XMQ7 CF KICKP VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMQ8 KC VBPC KS VDDA sg13_lv_pmos w=4.4u l=2u ng=8
+XMQ8 KC VBPC KS VDDA sg13_lv_pmos w=17.6u l=2u ng=8
 XMQ9 KC FAST KCS VSSA sg13_lv_nmos w=0.15u l=10u
 XMQ16 KCS FAST VSSA VSSA sg13_lv_nmos w=0.15u l=10u
 XMQ10 KCU KC VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u

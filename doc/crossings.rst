@@ -9,10 +9,14 @@ network has no bench of its own and is run with the OTA in the stability and
 noise benches. Where VDDD and VDDA differ, the channel's wake bench runs too,
 because its power-down current row rests on the level shifters.
 
-Every figure here comes from one run per bench with no mismatch, with the OTA
-extracted from its layout and the other blocks from their schematics. They come
-from ``make crossings CROSSING_JOBS=3`` on the design as committed with the
-narrower OTA boosters (see the design notes), which calls ``signoff sim`` once for each case:
+Every figure here comes from one run per bench with no mismatch, with the OTA,
+the switch network and the T&H extracted from their layouts and the bias and
+the phase generator from their schematics. They come from ``make crossings
+CROSSING_JOBS=6`` on the commit named in the README's results (the OTA with
+half the VBP density, the wake-up with one amplify cycle after the CMFB tie),
+which calls ``signoff sim`` once for each case. The case fast_hot_1v08 also
+runs the channel's psrr, steps and wake benches (``--samples 0``), and every
+case with VDDA at 1.08 V or a crossed passive corner runs the wake bench:
 
 .. list-table::
    :header-rows: 1
@@ -25,16 +29,16 @@ narrower OTA boosters (see the design notes), which calls ``signoff sim`` once f
      - ``signoff/chemcap.toml startup ota_ol stability noise phasegen_tr tnh_tr --corner slow_cold``
    * - fast_hot_1v08
      - ff, VDDA 1.08 V, 85 C, bcs
-     - ``signoff/chemcap.toml startup ota_ol stability noise --corner fast_hot --at vdd=1.08``
+     - ``signoff/chemcap.toml startup ota_ol stability noise psrr steps wake --corner fast_hot --at vdd=1.08 --samples 0``
    * - fast_hot_1v08_vddd_1v08
      - ff, VDDA and VDDD 1.08 V, 85 C, bcs
-     - ``signoff/chemcap.toml phasegen_tr tnh_tr --corner fast_hot --at vdd=1.08 --at vddd=1.08``
+     - ``signoff/chemcap.toml phasegen_tr tnh_tr wake --corner fast_hot --at vdd=1.08 --at vddd=1.08``
    * - ss_bcs
      - ss, 1.08 V, 0 C, bcs
-     - ``crossings/chemcap_crossed.toml startup ota_ol stability noise phasegen_tr tnh_tr --corner ss_bcs``
+     - ``crossings/chemcap_crossed.toml startup ota_ol stability noise phasegen_tr tnh_tr wake --corner ss_bcs``
    * - ff_wcs
      - ff, 1.32 V, 85 C, wcs
-     - ``crossings/chemcap_crossed.toml startup ota_ol stability noise phasegen_tr tnh_tr --corner ff_wcs``
+     - ``crossings/chemcap_crossed.toml startup ota_ol stability noise phasegen_tr tnh_tr wake --corner ff_wcs``
    * - fast_hot_vdda_1v08_vddd_1v32
      - ff, 85 C, bcs, VDDA 1.08 V, VDDD 1.32 V
      - ``signoff/chemcap.toml phasegen_tr wake --corner fast_hot --at vdd=1.08 --at vddd=1.32``
@@ -56,74 +60,32 @@ at 85 C in every case, as its row asks.
 Results
 -------
 
-Rows of the specification, judged by ``signoff sim`` (all met):
+Rows of the specification, judged by ``signoff sim``. The wake-up column
+also gives the first held reading after the release against the last one,
+which the 1% of the row bounds:
 
-.. list-table::
-   :header-rows: 1
+=============================  ========  =======  =======  ========  ===============  ========
+Case                           startup   stab.    stab.    noise     wakeup (us),     pd (nA)
+                               (us)      dm       cm       (fF)      first reading
+=============================  ========  =======  =======  ========  ===============  ========
+limit                          2 max     60 min   45 min   0.2 max   5 max, 1%        100 max
+slow_cold                      1.519     73.3     70.0     0.185     (CI corner)
+fast_hot_1v08                  1.420     70.3     78.7     0.2004    4.626, -0.33%    54.6
+fast_hot_1v08_vddd_1v08                                              4.626, -0.33%    54.6
+ss_bcs                         1.297     69.9     69.7     0.194     4.626, -0.98%    1.2
+ff_wcs                         1.430     72.4     79.5     0.188     4.626, -0.32%    64.2
+fast_hot_vdda_1v08_vddd_1v32                                         4.626, -0.33%    54.6
+fast_hot_vdda_1v32_vddd_1v08                                         4.626, -0.36%    64.4
+slow_cold_vdda_1v08_vddd_1v32                                        4.626, -0.32%    1.2
+slow_cold_vdda_1v32_vddd_1v08                                        4.626, -0.29%    1.7
+=============================  ========  =======  =======  ========  ===============  ========
 
-   * - Case
-     - startup (us, max 2)
-     - stability_dm (deg, min 60)
-     - stability_cm (deg, min 45)
-     - noise (fF, max 0.2)
-     - wakeup (us, max 5)
-     - pd_current (nA, max 100)
-   * - slow_cold
-     - 1.474
-     - 92.1
-     - 60.4
-     - 0.184
-     -
-     -
-   * - fast_hot_1v08
-     - 1.292
-     - 77.3
-     - 75.3
-     - 0.182
-     -
-     -
-   * - ss_bcs
-     - 1.350
-     - 92.0
-     - 58.7
-     - 0.174
-     -
-     -
-   * - ff_wcs
-     - 1.292
-     - 80.3
-     - 79.3
-     - 0.186
-     -
-     -
-   * - fast_hot_vdda_1v08_vddd_1v32
-     -
-     -
-     -
-     -
-     - 4.375
-     - 41.1
-   * - fast_hot_vdda_1v32_vddd_1v08
-     -
-     -
-     -
-     -
-     - 4.375
-     - 50.1
-   * - slow_cold_vdda_1v08_vddd_1v32
-     -
-     -
-     -
-     -
-     - 4.375
-     - 1.04
-   * - slow_cold_vdda_1v32_vddd_1v08
-     -
-     -
-     -
-     -
-     - 4.375
-     - 1.56
+The channel with fast devices at 85 C and VDDA at 1.08 V (fast_hot_1v08), one
+run each with no mismatch: PSRR 54.2 dB (the worse of -25 and +25 fF), and
+from the steps bench a gain of 10.39 mV/fF, a largest reading error of 1.63 fF
+at the nominal 10 mV/fF and a largest residual of 0.294 fF from the fitted
+line. The sign-off's own rows at that crossing, psrr_low_supply (ten samples)
+and wakeup_low_supply, are in the README's results.
 
 Block figures that no row of ``signoff/chemcap.toml`` judges:
 
@@ -133,84 +95,96 @@ Block figures that no row of ``signoff/chemcap.toml`` judges:
    * - Case
      - OTA A0 (dB)
      - OTA GBW (MHz)
-     - OTA current (uA)
-     - smallest phasegen gap (ns)
-     - P2 open to P1D close at power-down (ns)
-     - phasegen power-down current (nA)
+     - OTA (uA)
+     - CM error (mV)
+     - phasegen gap (ns)
+     - phasegen pd (nA)
      - T&H gain
      - T&H settling (ns)
    * - slow_cold
-     - 76.5
-     - 14.7
-     - 65.9
-     - 2.04
-     - 2.93
-     - 0.40
-     - 0.980
-     - 522
+     - 76.0
+     - 11.8
+     - 68.8
+     - 5.3
+     - 1.886
+     - 0.52
+     - 0.971
+     - 1175
    * - fast_hot_1v08
-     - 70.2
-     - 20.5
-     - 119.6
-     - 1.44
-     - 2.05
+     - 70.9
+     - 16.4
+     - 126.8
+     - 5.3
+     -
+     -
+     -
+     -
+   * - fast_hot_1v08_vddd_1v08
+     -
+     -
+     -
+     -
+     - 1.286
      - 21.7
-     - 0.979
-     - 76
+     - 0.969
+     - 903
    * - ss_bcs
-     - 75.5
-     - 20.5
-     - 80.8
-     - 1.88
-     - 2.72
-     - 0.40
-     - 0.979
-     - 428
+     - 74.9
+     - 16.3
+     - 84.4
+     - 5.3
+     - 1.686
+     - 0.52
+     - 0.969
+     - 1093
    * - ff_wcs
-     - 76.1
-     - 15.5
-     - 106.4
-     - 1.14
-     - 1.59
-     - 28.3
-     - 0.980
-     - 62
+     - 74.2
+     - 12.7
+     - 112.4
+     - 5.7
+     - 1.033
+     - 28.0
+     - 0.972
+     - 998
    * - fast_hot_vdda_1v08_vddd_1v32
      -
      -
      -
-     - 1.44
-     - 2.04
-     - 22.0
+     -
+     - 1.303
+     - 21.7
      -
      -
    * - fast_hot_vdda_1v32_vddd_1v08
      -
      -
      -
-     - 1.02
-     - 1.48
-     - 28.3
+     -
+     - 0.914
+     - 28.0
      -
      -
    * - slow_cold_vdda_1v08_vddd_1v32
      -
      -
      -
-     - 2.09
-     - 2.93
-     - 0.69
+     -
+     - 1.921
+     - 0.52
      -
      -
    * - slow_cold_vdda_1v32_vddd_1v08
      -
      -
      -
-     - 1.22
-     - 1.81
-     - 0.77
+     -
+     - 1.089
+     - 0.91
      -
      -
+
+The CM error is the auto-zero copy's output common mode against VICM in the
+ota_ol bench, which the VCMB replica sets.
 
 In fast_hot_1v08 the T&H and phasegen benches ran with VDDD at 1.08 V as well,
 in a case of their own, because ``--at vddd`` only applies to benches that use
@@ -219,26 +193,19 @@ VDDD.
 What to watch
 -------------
 
-Every row of ``signoff/chemcap.toml`` holds at every crossing, and so does the
-70 dB of the OTA's own a0 row, which ``signoff/ota.toml`` judges at the three
-sign-off corners only. Its least margin is at fast_hot with VDDA at 1.08 V
-(70.2 dB). With the boosters as first drawn it was 67.3 dB there, because the
-sinks left saturation. The design notes give the cause and the fix. The
-narrower booster raises the folding node, which shows at slow_cold and ss_bcs
-as a phase lead of the auto-zero loop (92 deg in place of 81 deg). The gain
-and PSRR rows of the channel at the crossings were not run, since the channel
-benches are not among the shortest benches.
+One row is missed at a crossing. The noise row reads 0.2004 fF with fast
+devices at 85 C and VDDA at 1.08 V, against 0.2 fF. It is not new: the
+schematic of the previous revision reads 0.2010 fF there and this one 0.2019
+fF (``signoff sim signoff/chemcap.toml noise --corner fast_hot --at vdd=1.08
+--schematic``). It stands in ``signoff/pending``. Every other row holds at
+every crossing, and so does the 70 dB of the OTA's own a0 row, whose least
+margin is again at fast_hot with VDDA at 1.08 V (70.9 dB).
 
-The start-up margin is wider than in the first crossing run (1.971 us at
-slow_cold), because the decoupled bias charges its lines through a fast-charge
-twin while TIE is high. Noise is highest at ff_wcs (0.186 fF)
-against 0.2 fF.
+The wake-up at ss_bcs holds with little margin (-0.98% against 1%). The
+bias is still settling through the wake-up conversion there, because the
+fast-charge twin leaves VBP 4.7 mV off the core's level when TIE falls
+(design notes, "Wake-up at ss with fast passives"). Before the VBPC copies
+were narrowed this case missed the row (14.625 us, -1.07%).
 
-One case failed at first, in the run before the bias was decoupled. The
-phasegen bench at slow_cold with VDDA at 1.32 V and VDDD at 1.08 V did not find
-its operating point ("Transient op failed, timestep too small", gmin and source
-stepping failed as well). The deck now sets the power-down levels of the PRE
-interlock nodes with ``.nodeset``, and every case above ran with it.
-
-Not run at the crossings: the channel benches steps, offset and psrr, the
-mismatch samples, and the crossing of VDDD against VDDA at tt.
+Not run at the crossings: the offset bench, the mismatch samples, the model
+bench, and the crossing of VDDD against VDDA at tt.

@@ -21,7 +21,7 @@ capacitors. The OTA output then moves by 0.6 V over 60 fF, which is 10 mV for ea
 difference. A bottom-plate track-and-hold samples it at the end of the amplify
 phase and holds it for the ADC until the next sample. For example, a sensing
 electrode with 25 fF more cells than the reference reads about +240 mV at
-OUTP - OUTN (239 mV at tt in the wake bench).
+OUTP - OUTN (241 mV at tt in the wake bench).
 
 The baseline capacitors are sized for the electrode of the benches (200 fF
 stray, 50 fF wire, 1 kohm of electrolyte, 25 fF of cells on the reference). A
@@ -290,27 +290,27 @@ schematics, one run per corner and no mismatch.
      - Bench
    * - Active
      - VDDA power at 100 kS/s (uW)
-     - 125.6
-     - 81.6
-     - 199.4
+     - 127.9
+     - 82.4
+     - 204.6
      - steps
    * - Power-down
      - VDDA current, clock stopped (nA)
-     - 2.8
-     - 1.0
-     - 51.1
+     - 3.3
+     - 1.2
+     - 64.4
      - wake
    * - Wake-up
      - PD release to the first held sample within 1% of the final one (us)
-     - 4.375
-     - 4.375
-     - 4.375
+     - 4.626
+     - 4.626
+     - 4.626
      - wake
    * - Wake-up
      - bias start-up to 95% of its current (us)
-     - 1.34
-     - 1.48
-     - 1.16
+     - 1.42
+     - 1.52
+     - 1.27
      - startup
 
 The active power is judged at tt only (at most 240 uW). The slow_cold and
@@ -327,7 +327,7 @@ The wake-up time is the same at every corner because the clock sets it. In the
 wake bench PD falls at 21.0 us and the first clock edge that sees it low comes
 0.125 us later, so the first sample is held 4.625 us after the release and is
 already within 1% of the final one. The bias reaches 95% of its current within
-1.48 us at every corner (startup bench), while the tied auto-zero cycles last
+1.52 us at every corner (startup bench), while the tied auto-zero cycles last
 until 2.125 us after the release.
 
 .. figure:: wakeup.png
@@ -345,15 +345,17 @@ The corners are tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs
 passives and VDDD 1.08 V) and fast_hot (ff, 1.32 V, 85 C, bcs passives and
 VDDD 1.32 V). The noise bench runs at 85 C at each corner. Every figure in
 the table was printed by the whole ``.ci/run`` on a fresh clone of main at the
-commit "Channel benches simulate the OTA, swnet and tnh from their reduced
-extractions; the cell steps through linear parts in place of a capacitor
-valued by an expression in time; Cf units trimmed to 2.39 um for the nominal
-gain; fault patches follow", in ``signoff run signoff/chemcap.toml`` and
+commit "Bias: VBPC copies of the fast-charge twin at 1.8u fingers, so VBPC
+leaves TIE within 15 mV of the core's level at every corner (8 to 20 mV above
+it with 2.2u), and the kick sense at eight units of the 2.2u VBPC diode; the
+wake-up reading at ss with bcs passives was 1.07% off", in ``signoff run
+signoff/chemcap.toml`` and
 ``signoff run signoff/ota.toml``. In the channel benches the OTA, the switch
 network and the T&H are simulated from their extracted layouts (parallel
 fingers merged) and the bias and the phase generator from their schematics.
 signoff's own table calls these figures "schematic", because two blocks are
-not drawn.
+not drawn. The PSRR rows give the worse of a full-scale reading of each sign
+(-25 and +25 fF) for each sample.
 
 .. list-table::
    :header-rows: 1
@@ -367,100 +369,114 @@ not drawn.
      - Bench
    * - Gain, untrimmed (mV/fF)
      - 8.5 to 11.5
-     - 10.03
-     - 9.57
-     - 10.51
+     - 9.97
+     - 9.53
+     - 10.42
      - transistors; OTA, swnet and tnh extracted
      - steps
    * - Largest error of a step read at 10 mV/fF (fF)
      - at most 2.0, tt only
-     - 0.82
+     - 0.93
      - not judged
      - not judged
      - transistors; OTA, swnet and tnh extracted
      - steps
    * - Largest residual of a step from the fitted line (fF)
      - at most 0.5
-     - 0.282
-     - 0.241
-     - 0.319
+     - 0.277
+     - 0.244
+     - 0.293
      - transistors; OTA, swnet and tnh extracted
      - steps
    * - Input-referred noise at 85 C (fF rms)
      - at most 0.2
-     - 0.188
-     - 0.184
-     - 0.196
+     - 0.189
+     - 0.185
+     - 0.197
      - estimate from .noise and sampled kT/C, transistors; OTA, swnet and tnh extracted
      - noise
    * - Summing-node shift, auto-zero to amplify, 85 C (mV)
      - -90 to +90
-     - +6.3
-     - -17.3
-     - +32.6
+     - +4.5
+     - -18.9
+     - +30.4
      - transistors; OTA, swnet and tnh extracted
      - noise
    * - Offset after auto-zero, mean +/- 3 sigma of 30 samples (fF)
      - -2.5 to +2.5
-     - -1.87 to +1.22
+     - -2.22 to +1.45
      - not run
      - not run
      - transistors; OTA, swnet and tnh extracted, mismatch
      - offset
    * - PSRR at 1 MHz in amplify, worst to best of 10 samples (dB)
      - at least 45
-     - 53.5 to 59.8
-     - 55.4 to 65.8
-     - 50.6 to 56.5
+     - 49.2 to 53.3
+     - 52.9 to 57.9
+     - 46.6 to 50.1
      - transistors; OTA, swnet and tnh extracted, mismatch
      - psrr
    * - PSRR at 1 MHz, stretch, samples below the limit
      - at least 55
-     - 3 of 10
-     - 0 of 10
-     - 9 of 10
+     - 10 of 10
+     - 4 of 10
+     - 10 of 10
+     - transistors; OTA, swnet and tnh extracted, mismatch
+     - psrr
+   * - PSRR at 1 MHz in amplify, VDDA 1.08 V, worst to best of 10 samples (dB)
+     - at least 45, fast_hot only
+     - not judged
+     - not judged
+     - 47.7 to 55.2
      - transistors; OTA, swnet and tnh extracted, mismatch
      - psrr
    * - Wake-up to within 1% (us)
      - at most 5
-     - 4.375
-     - 4.375
-     - 4.375
+     - 4.626
+     - 4.626
+     - 4.626
+     - transistors; OTA, swnet and tnh extracted
+     - wake
+   * - Wake-up to within 1%, VDDA 1.08 V (us)
+     - at most 5, fast_hot only
+     - not judged
+     - not judged
+     - 4.626
      - transistors; OTA, swnet and tnh extracted
      - wake
    * - Power-down current of VDDA, clock stopped (nA)
      - at most 100
-     - 2.8
-     - 1.0
-     - 51.1
+     - 3.3
+     - 1.2
+     - 64.4
      - transistors; OTA, swnet and tnh extracted
      - wake
    * - Active power (uW)
      - at most 240, tt only
-     - 125.6
+     - 127.9
      - not judged
      - not judged
      - transistors; OTA, swnet and tnh extracted
      - steps
    * - Phase margin, differential loop, worst of auto-zero and amplify (deg)
      - at least 60
-     - 74.4
-     - 74.3
-     - 71.5
+     - 73.8
+     - 73.3
+     - 71.1
      - transistors; OTA, swnet and tnh extracted
      - stability
    * - Phase margin, common-mode loop, worst of auto-zero, amplify and amplify with the T&H holding (deg)
      - at least 45
      - 78.8
-     - 69.4
-     - 79.5
+     - 70.0
+     - 79.7
      - transistors; OTA, swnet and tnh extracted
      - stability
    * - Bias start-up (us)
      - at most 2
-     - 1.34
-     - 1.48
-     - 1.16
+     - 1.42
+     - 1.52
+     - 1.27
      - transistors; OTA, swnet and tnh extracted
      - startup
    * - Smallest non-overlap gap of the phase drives (ns)
@@ -479,9 +495,9 @@ not drawn.
      - phasegen_tr
    * - OTA open-loop gain at 10 Hz (dB)
      - at least 70
-     - 78.7
-     - 79.1
-     - 74.7
+     - 76.6
+     - 76.0
+     - 73.9
      - extracted OTA alone, bias schematic as fixture
      - ota_ol
    * - Sequencer bench failures, unknown outputs after reset
@@ -493,16 +509,16 @@ not drawn.
      - logic
    * - Model gain against the transistor gain (%)
      - -2 to +2
-     - -0.60
-     - -0.30
-     - -0.79
+     - -0.51
+     - -0.32
+     - -0.36
      - model, against two transistor conversions, transistors; OTA, swnet and tnh extracted
      - model
    * - The model's own gain (mV/fF)
      - 8.5 to 11.5
-     - 9.94
-     - 9.50
-     - 10.42
+     - 9.89
+     - 9.45
+     - 10.35
      - model
      - model
    * - Nonlinearity over -25 to +25 fF, stretch (% of the 50 fF span)
@@ -514,7 +530,7 @@ not drawn.
      - model
    * - Worst setup and hold slack of the routed sequencer, slow and fast Liberty, 5% derate (ns)
      - at least 0
-     - 8.48, 0.151
+     - 8.90, 0.143
      - no corner
      - no corner
      - OpenROAD flow, routed and extracted
@@ -527,13 +543,16 @@ not drawn.
      - OpenROAD flow
      - flow
 
-Every binding row is met. Two stretch rows are not. PSRR misses 55 dB in 12
-of the 30 samples, the worst at 50.6 dB (fast_hot sample 7). The trials in
-``doc/design_notes.rst`` show that most of the remaining supply error comes
-through VBP, which follows VDDA at 1 MHz only as closely as its 20 pF of
-decoupling allows. The nonlinearity on the model is 0.64 to 0.70% of the span
-against 0.5%, which is the bow described under `Model figures`_. The noise row
-holds with 2% margin at fast_hot, its worst corner.
+Every binding row is met. Two stretch rows are not. PSRR misses 55 dB in 24
+of the 30 samples, the worst at 46.6 dB (fast_hot sample 6, -25 fF). Most of
+the remaining supply error is output common mode. VBP follows VDDA at 1 MHz
+only as closely as its 30 pF of decoupling allows, the tail and the sources
+turn what it misses into current, and the cell difference turns the summing
+nodes' share of that common mode into a differential reading (design notes,
+"PSRR at full scale with VDDA at 1.08 V and 85 C"). The nonlinearity on the
+model is 0.64 to 0.70% of the span against 0.5%, which is the bow described
+under `Model figures`_. The noise row holds with 1.5% margin at fast_hot, its
+worst corner.
 
 Model figures
 -------------
@@ -541,7 +560,7 @@ Model figures
 The Python model (``doc/model.rst``) takes its parameters from block runs at
 the same corner and gives the records that are too long for CI. Its gain is
 compared with two transistor conversions of the channel in the model bench of
-the sign-off (row model_gain, within 2%), and agrees within 0.79% at every
+the sign-off (row model_gain, within 2%), and agrees within 0.51% at every
 corner in the run named above. The transfer curve, the noise budget by term
 and PSRR over frequency come from ``make records``, which runs the same bench
 and writes ``build/records/CORNER/`` for each corner. The figures below were
@@ -557,17 +576,17 @@ sign-off's), and from the run's own waveforms.
      - slow_cold
      - fast_hot
    * - Gain, two-point slope over -25 to +25 fF (mV/fF)
-     - 9.94
-     - 9.50
-     - 10.42
+     - 9.89
+     - 9.45
+     - 10.35
    * - Transistor gain of the same bench (mV/fF)
-     - 10.00
-     - 9.52
-     - 10.50
+     - 9.94
+     - 9.48
+     - 10.39
    * - Summing-node shift at zero difference (mV)
-     - +7.7
-     - -15.5
-     - +33.3
+     - +6.2
+     - -16.8
+     - +31.2
    * - Nonlinearity, largest residual from the fitted line (% of 50 fF)
      - 0.67
      - 0.64
@@ -575,26 +594,27 @@ sign-off's), and from the run's own waveforms.
    * - Offset after auto-zero, 1 sigma (fF)
      - 0.50
      - 0.52
-     - 0.48
+     - 0.47
    * - Noise at 85 C: electrode, frozen, amplify, T&H (fF rms)
+     - 0.088, 0.155, 0.048, 0.006
      - 0.088, 0.154, 0.050, 0.006
-     - 0.088, 0.153, 0.051, 0.006
-     - 0.088, 0.156, 0.050, 0.006
+     - 0.088, 0.157, 0.049, 0.006
    * - Noise at 85 C, total (fF rms)
-     - 0.184
-     - 0.184
-     - 0.186
+     - 0.185
+     - 0.185
+     - 0.187
    * - PSRR at 1 MHz (dB)
-     - 54.3
-     - 55.0
-     - 52.4
+     - 53.7
+     - 54.8
+     - 51.8
 
-The model's 1-sigma offset of about 0.50 fF agrees with the 30 offset samples
-at tt (-1.87 to +1.22 fF as mean +/- 3 sigma, about 0.52 fF a sigma). Its
-noise lies 2% above the noise bench at tt and 5% below it at fast_hot. Its
-PSRR at 1 MHz lies within the spread of the ten psrr samples at tt and
-fast_hot and below all of them at slow_cold, where the cause has not been
-found (``doc/model.rst``).
+The model's 1-sigma offset of about 0.50 fF lies below the 30 offset samples
+at tt (-2.22 to +1.45 fF as mean +/- 3 sigma, about 0.61 fF a sigma). Its
+noise lies 2% below the noise bench at tt and 5% below it at fast_hot. Its
+PSRR at 1 MHz lies above every psrr sample at tt and fast_hot and within their
+spread at slow_cold. The model gives the same PSRR for either sign of the
+difference, while the bench gives the worse of -25 and +25 fF, and the
+model has no mismatch (``doc/model.rst``).
 
 .. figure:: transfer.png
 
@@ -645,7 +665,7 @@ three capacitance-only extractions with parallel fingers merged:
 =======  ===========  ==============
 Block    Area (um2)   Wiring (fF)
 =======  ===========  ==============
-ota      38,390       1,632
+ota      38,686       1,702
 swnet    5,627        372
 tnh      21,910       197
 =======  ===========  ==============
@@ -665,16 +685,16 @@ corners and a 5% derate. The flow bench of the run named above printed:
      - Value
      - Limit
    * - Worst setup slack, slow corner (ns)
-     - 8.48
+     - 8.90
      - at least 0
    * - Worst hold slack, fast corner (ns)
-     - 0.151
+     - 0.143
      - at least 0
    * - Routing violations
      - 0
      - 0
    * - VDDD leakage, fast Liberty (nW)
-     - 63.7 (48.2 nA at 1.32 V)
+     - 67.5 (51.2 nA at 1.32 V)
      - none
 
 The leakage is OpenROAD's report_power of the routed block with the kit's
@@ -688,19 +708,16 @@ current is not part of the power-down row, which counts VDDA.
 Open items
 ----------
 
-``signoff/pending`` holds the two missed stretch rows, which gate nothing, and
-the four-channel array, which is not built. ``signoff/chemcap.toml`` and
-``signoff/swnet.toml`` ended SIGNOFF PASS in the run named above;
-``signoff/ota.toml`` and ``signoff/tnh.toml`` passed every check there but
-their planted LVS faults, whose build failed before signoff's LVS ran. With
-those faults built by ``make gds``, the whole ``.ci/run`` of the next commit
-(named in the README) printed the same figures, and all four configurations
-ended SIGNOFF PASS. These figures are missed or short of
+``signoff/pending`` holds the two missed stretch rows, which gate nothing, the
+four-channel array, which is not built, and the noise row at one crossing
+outside CI (0.2004 fF with fast devices at 85 C and VDDA at 1.08 V,
+``doc/crossings.rst``). All four configurations ended
+SIGNOFF PASS in the run named above. These figures are missed or short of
 margin and are stated above:
 
-- The PSRR stretch row (55 dB), missed by 12 of the 30 samples.
+- The PSRR stretch row (55 dB), missed by 24 of the 30 samples, 46.6 dB
+  worst.
+- The PSRR row holds with 1.6 dB of margin at fast_hot (sample 6, -25 fF).
 - The nonlinearity stretch row (0.5% of the span), 0.70% worst on the model.
-- The noise row holds with 2% margin at fast_hot, not the 10% that we aimed
-  for.
-- The model's PSRR at slow_cold lies below every transistor sample, for a
-  reason not found.
+- The noise row holds with 1.5% margin at fast_hot, not the 10% that we
+  aimed for.

@@ -1416,3 +1416,46 @@ settling at the last rise of SH, because the wake-up conversion raises SH
 once before the amplify phase that the PSRR bench holds. With it the PSRR
 bench reads 52.95 dB at fast_hot on the nominal sample, which we did not run
 with the previous sequence.
+
+Wake-up at ss with fast passives
+--------------------------------
+
+``make crossings`` on this revision gave a wake-up time of 14.625 us in the
+case ss_bcs (ss, 1.08 V, 0 C, bcs passives): held readings of 250.54, 251.64
+and 253.44 mV after the release, so the first was 1.07% from the last one. The
+previous OTA and bias read within 1% there (4.375 us, ``--schematic``), and
+the previous OTA with the new sequence did too (4.626 us), so the cause came
+with the new OTA and bias.
+
+A copy of the schematic deck run to 67 us with the bias lines saved showed
+that the bias was still settling through the wake-up conversion. When TIE
+fell VBPC stood 20 mV and VBP 4.6 mV above their final levels, and VCMB 5 mV
+below. The auto-zero level of the summing nodes then fell from 357.9 mV in
+the first full conversion to 352.3 mV. The OTA sources now sit near their
+knee, so VCMB's replica follows VBPC more closely than before. A bias-only
+deck (PD and TIE released at 1 and 3.1 us, levels at 3.05 and 14.9 us) gives
+the offset that the twin leaves when TIE falls (ff108 is ff, 85 C, bcs
+passives with VDDA at 1.08 V):
+
+===========  ============  ============  ============  ============
+Corner       VBPC, 2.2u    VBPC, 1.8u    VBP           VCMB, 1.8u
+===========  ============  ============  ============  ============
+tt           +10.0 mV      -7.7 mV       +0.6 mV       -0.1 mV
+slow_cold    +11.5 mV      -2.6 mV       +1.1 mV       -0.7 mV
+fast_hot     +8.7 mV       -14.7 mV      -0.3 mV       +0.9 mV
+ss_bcs       +20.5 mV      +5.8 mV       +4.7 mV       -4.0 mV
+ff_wcs       +7.8 mV       -13.8 mV      -0.6 mV       +1.1 mV
+ff108        +11.0 mV      -10.4 mV      +1.0 mV       -0.3 mV
+===========  ============  ============  ============  ============
+
+The copies' drains pass three series switches, so at the core's width they
+carry too little and hold VBPC high. Attempts on the schematic deck at
+ss_bcs: the kick sense XMQ8 at eight units of the new VBPC diode, -1.04%
+(no change); VBP back at 20 pF, -1.22%; VBPC copies of 1.8u, -0.90%; 1.6u,
+-0.83%. The copies are now 1.8u a finger and the kick sense 17.6u, which keeps
+the VBPC offset within 15 mV at every corner. With the OTA, swnet and tnh
+extracted the wake bench at ss_bcs reads 250.95, 251.56 and 253.44 mV, -0.98%
+and 4.626 us, so the case passes with little margin. The rest comes from the
+twin's own VBP offset at ss_bcs (+4.7 mV), which its link of series switches
+sets and which we have not mended. The startup bench reads 1.42, 1.52 and 1.27
+us at tt, slow_cold and fast_hot with the new kick sense.

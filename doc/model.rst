@@ -115,8 +115,10 @@ differential charge, which the loop puts on Cf::
 T_k is each bias line's response to the supply with the OTA as its load. G_dd is
 the OTA's output common mode from its supply with ideal bias lines, and G_k is
 that from each line. q_in is composed in the same way from the current that the
-OTA pushes into its held inputs. The condition is that of the PSRR bench
-(amplify phase held, T&H tracking, 25 fF of difference), without mismatch.
+OTA pushes into its held inputs. The condition is that of each of the PSRR
+bench's two runs (amplify phase held, T&H tracking, 25 fF of difference),
+without mismatch. The model gives the same figure for either sign of the
+difference, while the bench judges the worse of -25 and +25 fF.
 
 Block runs
 ----------

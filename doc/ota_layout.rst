@@ -7,9 +7,10 @@ paints the wires between them. ``make layout`` writes
 ``build/layout/ota.gds`` and ``make layout-png`` draws
 ``doc/ota_layout.png`` from it. Device sizes sit in variables at the top of
 the script, so a new tail or input pair only needs a re-run. The cell is
-148.3 x 258.8 um (38,390 um2, ``ota.area_um2`` of ``signoff run
-signoff/ota.toml`` in the whole ``.ci/run`` named in the README, with the
-2 pF output loads).
+148.3 x 260.8 um (38,686 um2, ``ota.area_um2`` of ``signoff run
+signoff/ota.toml``, named in `Sign-off of the drawn OTA`_), with the 2 pF
+output loads, 4u/2u tail fingers, 2u/1u source fingers and 12-finger
+cascodes of 8u/0.8u.
 
 Floorplan
 ---------
@@ -166,18 +167,19 @@ wiring capacitance of each matched pair of nets, the largest coupling of a
 clock (SA, RA, SB, SBB, RB, RBB, TIE) onto FN or FP, and the largest coupling
 of XP or XN to OP or ON. The rows hold FN against FP within 2 fF, the clocks
 under 0.1 fF on the folding nodes and the inputs under 0.1 fF to the outputs.
-The figures of ``signoff sim signoff/ota.toml symmetry --corner tt``
-(extracted layout; wiring capacitance does not change with the corner):
+The figures of the symmetry bench in the ``signoff run signoff/ota.toml``
+named below (extracted layout; wiring capacitance does not change with the
+corner):
 
 ======================  ===========  ===========  ==========
 Pair                    Side A (fF)  Side B (fF)  Difference
 ======================  ===========  ===========  ==========
-FN, FP                  149.33       150.30       0.97
-ON, OP                  97.52        93.42        4.10
-GN, GP                  48.00        46.32        1.68
-LFN, LFP                18.82        18.51        0.31
-PN, PP                  20.65        20.31        0.35
-XP, XN                  15.82        15.67        0.15
+FN, FP                  149.33       150.31       0.98
+ON, OP                  107.81       104.37       3.45
+GN, GP                  46.95        45.27        1.68
+LFN, LFP                20.60        20.12        0.48
+PN, PP                  32.10        32.06        0.04
+XP, XN                  15.97        15.82        0.16
 CAP, CAN                16.17        17.14        0.97
 AOP, AON                14.09        17.55        3.46
 CBP, CBN                19.72        24.68        4.96
@@ -187,16 +189,16 @@ BOP, BON                22.10        28.12        6.02
 The largest clock coupling onto a folding node is SA onto FP, 0.0051 fF, and
 no capacitance is reported between XP or XN and OP or ON. The pairs of the
 CMFB switch row differ most, by up to 6 fF on nodes that are switched onto
-400 fF capacitors. The extraction gives 1,612 fF of wiring in all
-(``ota.wiring_fF``), against 754 fF before the guard tracks; with the 2 pF
-output loads it is 1,632 fF (the whole ``.ci/run`` named in the README).
+400 fF capacitors. The extraction gives 1,702 fF of wiring in all
+(``ota.wiring_fF``), against 754 fF before the guard tracks and 1,632 fF
+before the sources and cascodes were widened.
 
 Sign-off of the drawn OTA
 -------------------------
 
-``signoff run signoff/ota.toml -j 2`` ends SIGNOFF PASS at the commit
-that adds these notes: KLayout DRC with no error, LVS matched, the
-extraction (capacitance only), every row below, and the planted fault
+``signoff run signoff/ota.toml`` ends SIGNOFF PASS in the whole ``.ci/run``
+named in the README: KLayout DRC with no error, LVS matched, the extraction
+(capacitance only), every row below, and the planted fault
 (``tests/faults/pair_finger_gate.patch``, one finger of XM1 strapped to XN),
 which LVS catches. The rows of ``benches/ota_ol.sp`` on the extracted OTA,
 with the bias schematic as the bench's fixture:
@@ -204,22 +206,26 @@ with the bias schematic as the bench's fixture:
 =========================  ========  ==========  ==========  =========
 Row                        tt        slow_cold   fast_hot    Limit
 =========================  ========  ==========  ==========  =========
-a0 (dB)                    78.74     79.10       74.74       70 min
-az_gain (dB)               78.50     80.24       73.06       70 min
-cascode margin (mV)        75.4      89.7        28.7        40, 10 min
-GBW (MHz)                  16.9      14.0        19.6
-auto-zero crossing (MHz)   28.5      24.8        31.9
-auto-zero margin (deg)     71.8      68.0        69.9
+a0 (dB)                    76.63     75.99       73.95       70 min
+az_gain (dB)               77.01     77.76       72.76       70 min
+cascode margin (mV)        76.8      91.6        29.5        40, 10 min
+GBW (MHz)                  14.6      11.7        17.2
+auto-zero crossing (MHz)   21.9      18.5        25.1
+auto-zero margin (deg)     73.1      71.4        71.2
 =========================  ========  ==========  ==========  =========
 
-The OTA's own offset over 30 mismatch samples at tt is -2.54 to +2.70 mV as
-mean +/- 3 sigma, against +/-3 mV (-2.54 to +2.86 mV with the 2 pF output
-loads, in the whole ``.ci/run`` named in the README). At fast_hot with VDDA at 1.08 V (``signoff
-sim signoff/ota.toml ota_ol --corner fast_hot --at vdd=1.08``) A0 is
-70.15 dB, the auto-zero gain 72.25 dB and the cascode margin 35.0 mV.
+The OTA's own offset over 30 mismatch samples at tt is -2.24 to +2.66 mV as
+mean +/- 3 sigma, against +/-3 mV. At fast_hot with VDDA at 1.08 V
+(``signoff sim signoff/ota.toml ota_ol --corner fast_hot --at vdd=1.08
+--samples 0``) A0 is 70.91 dB, the auto-zero gain 71.57 dB and the cascode
+margin 35.9 mV. The bench also prints the output common-mode error of the
+auto-zero copy against VICM, 5.7 mV at tt: the VCMB replica takes all of its
+source current at the Vsd of the OTA's sources, which sit near their knee,
+while two thirds of the OTA's source current comes from the tail, which has
+more room (design notes, "PSRR at full scale with VDDA at 1.08 V and 85 C").
 
-The cascode margin of the extraction is larger than the schematic's (62, 75
-and 16 mV at tt, slow_cold and fast_hot, ``--schematic``), so the extracted
+The cascode margin of the extraction is larger than the schematic's (64, 77
+and 18 mV at tt, slow_cold and fast_hot, ``--schematic``), so the extracted
 folding node sits lower. We have not traced the difference. One candidate is
 the level-shift diode, drawn as two 4 um fingers where the schematic has one
 of 8 um (LVS merges them).
